@@ -1,0 +1,49 @@
+#!/bin/bash
+# Search bench on the critical-path netlist.
+set -euo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?}
+setup_ns=0.10   # sg13g2_dfrbp_1 setup at the slow corner
+
+simulate() {
+    local name=$1
+    (cd "$run" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "search: ngspice failed on $name, see $run/$name.log" >&2; exit 1; }
+    if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|failed!|no such vector' "$run/$name.log"; then
+        echo "search: $name did not run cleanly, see $run/$name.log" >&2
+        exit 1
+    fi
+}
+
+# CELL PORT LOADS
+# A VVP image runs once in an ngspice process, so the load probe has a deck of its own.
+{
+    echo "* cell port capacitances at $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    cat benches/cell_ports.sp
+    echo ".end"
+} > "$run/ports.sp"
+simulate ports
+grep -E '^c_load_\w+ *= ' "$run/ports.log" | awk '{print ".param " $1 "=" $3}' > "$run/cell_loads.inc"
+[ "$(wc -l < "$run/cell_loads.inc")" -eq 6 ] || { echo "search: the port probe gave no six capacitances" >&2; exit 1; }
+
+# CRITICAL PATH
+ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
+{
+    echo "* critical-path search at $SIGNOFF_CORNER"
+    echo ".param range_fast=-1"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $run/cell_loads.inc"
+    echo ".include $root/spice/cam_critical.sp"
+    echo ".include $root/benches/sequencer.inc"
+    sed "s|\$ROOT|$root|g" benches/search.sp
+    echo ".end"
+} > "$run/search.sp"
+simulate search
+
+errors=$(awk '$1 == "errors" && $2 == "=" {print $3}' "$run/search.log" | tail -n 1)
+[ -n "$errors" ] || { echo "search: no error count in the log" >&2; exit 1; }
+printf 'errors = %.0f\n' "$errors"
+python3 measure/search.py "$run/search_wave.txt" --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns"

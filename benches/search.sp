@@ -1,0 +1,35 @@
+* Body of the critical-path search deck
+.param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
+.param tstop={fast > 0.5 ? 460n : 680n}
+.model tobra_tag_seq d_cosim simulation="ivlng" sim_args=["./search.vvp"]
+
+* SUPPLY AND PINS
+vdd vdd 0 {vdd}
+vrange range_source 0 {fast * vdd}
+rrange range_source range_pin 1k
+vslow slow_ctl 0 {vdd < 1.0 ? vdd : 0}
+
+* CORE
+xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_in10 wl_in11 wl_in12 wl_in13 wl_in14 wl_in15
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15
++ pre_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we ast
++ miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 miss8 miss9 miss10 miss11 miss12 miss13 miss14 miss15
++ vdd 0 cam_critical
+
+.save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
+.save v(clk) v(step0) v(step1) v(valid) v(match15) v(xcore.ml15)
+.save v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7) v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15)
+.save v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7) v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15)
+.save v(missin0) v(missin1) v(missin2) v(missin3) v(missin4) v(missin5) v(missin6) v(missin7) v(missin8) v(missin9) v(missin10) v(missin11) v(missin12) v(missin13) v(missin14) v(missin15)
+.tran 20p {tstop}
+
+.control
+run
+.include $ROOT/benches/error_count.inc
+let errors = sequence_errors
+print errors
+set wr_singlescale
+set wr_vecnames
+wrdata search_wave.txt v(clk) v(step0) v(step1) v(valid) v(match15) v(xcore.ml15) v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7) v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15) v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7) v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15) v(missin0) v(missin1) v(missin2) v(missin3) v(missin4) v(missin5) v(missin6) v(missin7) v(missin8) v(missin9) v(missin10) v(missin11) v(missin12) v(missin13) v(missin14) v(missin15)
+.endc
