@@ -1,0 +1,150 @@
+import numpy as np
+
+from waveform import MeasureError, Parser, between, crossings, figure, minimum_between, read_table, run
+
+BITS = 16
+ENTRIES = 16
+FULL_MATCH = 1
+ONE_BIT_MISS = 2
+NANOSECOND = 1e-9
+
+
+# WAVEFORM
+
+def column_key(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.split(".")[-1]
+
+
+def required_columns():
+    lines = [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(BITS)]
+    misses = [f"missin{entry}" for entry in range(ENTRIES)]
+    return ["clk", "step0", "step1", "valid", "match15", "ml15"] + lines + misses
+
+
+def read_waveform(path):
+    names, data = read_table(path, minimum_rows=2)
+    if names is None:
+        raise MeasureError(f"{path} has no line of column names")
+    keys = [column_key(name) for name in names]
+    if keys[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]}, expected time")
+
+    index = {}
+    for position, key in enumerate(keys):
+        if key in index and key in required_columns():
+            raise MeasureError(f"{path}: columns {names[index[key]]} and {names[position]} both end in {key}")
+        index.setdefault(key, position)
+    missing = [key for key in required_columns() if key not in index]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {key: data[:, index[key]] for key in required_columns()}
+
+
+def code_windows(time, signals, half):
+    edges = np.concatenate([crossings(time, signals[name], half) for name in ("step0", "step1")])
+    bounds = np.unique(np.concatenate([[time[0]], edges, [time[-1]]]))
+    windows = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        middle = (start + stop) / 2
+        code = sum(weight * int(np.interp(middle, time, signals[name]) >= half)
+                   for weight, name in ((1, "step0"), (2, "step1")))
+        windows.append((code, start, stop))
+    return windows
+
+
+# MEASUREMENT
+
+def describe(start):
+    return f"window at {start / NANOSECOND:.4g} ns"
+
+
+def measure(time, signals, vdd, setup):
+    half = vdd / 2
+    clock_rises = crossings(time, signals["clk"], half, "rise")
+    valid_rises = crossings(time, signals["valid"], half, "rise")
+    match_crossings = crossings(time, signals["match15"], half)
+    line_rises = [np.sort(np.concatenate([crossings(time, signals[f"{kind}{bit}"], half, "rise")
+                                          for kind in ("sl", "slb")])) for bit in range(BITS)]
+    miss_crossings = [crossings(time, signals[f"missin{entry}"], half) for entry in range(ENTRIES)]
+
+    windows = code_windows(time, signals, half)
+    count = sum(code == ONE_BIT_MISS for code, _, _ in windows)
+    if count != BITS:
+        raise MeasureError(f"found {count} one-bit-miss windows, expected {BITS}")
+    if not any(code == FULL_MATCH for code, _, _ in windows):
+        raise MeasureError("found no full-match window")
+
+    # Strobe edges
+    searches = []
+    for code, start, stop in windows:
+        if code not in (FULL_MATCH, ONE_BIT_MISS):
+            continue
+        valid = between(valid_rises, start, stop)
+        if not valid.size:
+            raise MeasureError(f"no VALID rise in the {describe(start)}")
+        clocks = between(clock_rises, start, valid[0])
+        if not clocks.size:
+            raise MeasureError(f"no clk rise before VALID in the {describe(start)}")
+        searches.append((code, start, stop, valid[0], clocks[-1]))
+
+    # Search time
+    delays = []
+    misses = [search for search in searches if search[0] == ONE_BIT_MISS]
+    for bit, (_, start, stop, valid, _) in enumerate(misses):
+        line = between(line_rises[bit], start, stop)
+        if not line.size:
+            raise MeasureError(f"no rise of sl{bit} or slb{bit} in the {describe(start)}")
+        match = between(match_crossings, start, stop)
+        ready = max(valid, match[-1]) if match.size else valid
+        delays.append(ready - line[0])
+
+    # Strobe slack
+    slacks = []
+    for _, start, _, _, strobe in searches:
+        for entry in range(ENTRIES):
+            settle = between(miss_crossings[entry], start, strobe)
+            if settle.size:
+                slacks.append(strobe - settle[-1] - setup)
+    if not slacks:
+        raise MeasureError("no missin crossing before any strobe edge")
+
+    # Matchline low
+    lows = []
+    for code, start, stop, _, strobe in searches:
+        if code != FULL_MATCH:
+            continue
+        edges = np.concatenate([between(rises, start, stop) for rises in line_rises])
+        if not edges.size:
+            raise MeasureError(f"no searchline rise in the full-match {describe(start)}")
+        if strobe <= edges.min():
+            raise MeasureError(f"strobe edge precedes the searchline edge in the full-match {describe(start)}")
+        lows.append(minimum_between(time, signals["ml15"], edges.min(), strobe))
+
+    return max(delays), min(slacks), min(lows)
+
+
+def main(arguments):
+    parser = Parser(prog="search.py")
+    parser.add_argument("file")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--setup-ns", type=float, required=True)
+    options = parser.parse_args(arguments)
+    if not options.vdd > 0:
+        raise MeasureError(f"--vdd {options.vdd} is not positive")
+
+    time, signals = read_waveform(options.file)
+    search_time, slack, low = measure(time, signals, options.vdd, options.setup_ns * NANOSECOND)
+    return [figure("t_search_ns", search_time / NANOSECOND),
+            figure("strobe_slack_ns", slack / NANOSECOND),
+            figure("ml_low_v", low)]
+
+
+if __name__ == "__main__":
+    run(main, "search.py")

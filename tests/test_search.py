@@ -1,0 +1,245 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "measure", "search.py")
+
+VDD = 1.08
+SETUP_NS = 0.1
+RAMP = 0.04  # ns, edges centred on their nominal time
+WINDOW = 3.0  # ns of a search, followed by one idle ns
+LINE_EDGE = 0.4  # ns into a window
+VALID_EDGE = 1.7  # ns into a window, launched by the clk rise at 1.5 ns
+STROBE_EDGE = 1.5
+ML_DIP = 0.12  # V below VDD in the full-match window
+
+
+# SYNTHETIC SEARCH BENCH
+
+class Bench:
+    def __init__(self):
+        self.events = {}
+        self.start = {}
+
+    def signal(self, name, level):
+        self.start[name] = level
+        self.events[name] = []
+
+    def edge(self, name, time, level):
+        self.events[name].append((time, level))
+
+    def traces(self, stop):
+        traces = {}
+        for name, level in self.start.items():
+            points = [(0.0, level)]
+            for time, target in sorted(self.events[name]):
+                points += [(time - RAMP / 2, points[-1][1]), (time + RAMP / 2, target)]
+            points.append((stop, points[-1][1]))
+            traces[name] = np.array(points)
+        return traces
+
+
+def build(delays=None, valid_edges=None, late_settle=None, full_matches=(0,), misses=16):
+    # Delays run from the searchline rise to the match15 fall of each miss, and
+    # late_settle adds a missin glitch given as (search, entry, time in window).
+    delays = delays or [1.0] * misses
+    valid_edges = valid_edges or [VALID_EDGE] * misses
+    bench = Bench()
+    for name in ["clk", "step0", "step1", "ml15"] + [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(16)]:
+        bench.signal(name, 0.0)
+    for name in ["valid", "match15"] + [f"missin{entry}" for entry in range(16)]:
+        bench.signal(name, VDD if name in ("valid", "match15") else 0.0)
+    bench.start["ml15"] = VDD
+
+    codes = [1 if index in full_matches else 2 for index in range(len(full_matches) + misses)]
+    stop = 2.0 + 4.0 * len(codes)
+    for cycle in range(int(stop) - 1):
+        bench.edge("clk", cycle + 0.5, VDD)
+        bench.edge("clk", cycle + 1.0, 0.0)
+
+    bit = 0
+    for index, code in enumerate(codes):
+        start = 1.0 + 4.0 * index
+        bench.edge("step0" if code == 1 else "step1", start, VDD)
+        bench.edge("step0" if code == 1 else "step1", start + WINDOW, 0.0)
+        bench.edge("valid", start + 0.2, 0.0)
+
+        # Searchlines, with a falling edge ahead of each rising one
+        lines = range(16) if code == 1 else [bit]
+        for line in lines:
+            falling, rising = (f"sl{line}", f"slb{line}") if line % 2 else (f"slb{line}", f"sl{line}")
+            bench.edge(falling, start - 0.5, VDD)
+            bench.edge(falling, start + 0.1, 0.0)
+            bench.edge(rising, start + LINE_EDGE + 0.01 * (line - lines[0]), VDD)
+            bench.edge(rising, start + 2.8, 0.0)
+
+        # Miss inputs, settling before the strobe and resetting after it
+        for entry in range(16):
+            bench.edge(f"missin{entry}", start + 0.6 + 0.03 * entry, VDD)
+            bench.edge(f"missin{entry}", start + 2.7, 0.0)
+        if late_settle and late_settle[0] == index:
+            _, entry, time = late_settle
+            bench.edge(f"missin{entry}", start + time - 0.1, 0.0)
+            bench.edge(f"missin{entry}", start + time, VDD)
+
+        if code == 1:
+            bench.edge("valid", start + VALID_EDGE, VDD)
+            bench.edge("ml15", start + 0.2, VDD - 0.3)
+            bench.edge("ml15", start + 0.3, VDD)
+            bench.edge("ml15", start + 0.9, VDD - ML_DIP)
+            bench.edge("ml15", start + 1.2, VDD)
+            bench.edge("ml15", start + 2.0, 0.0)
+            bench.edge("ml15", start + 3.5, VDD)
+        else:
+            bench.edge("valid", start + valid_edges[bit], VDD)
+            bench.edge("match15", start + 0.5, 0.0)
+            bench.edge("match15", start + 0.6, VDD)
+            bench.edge("match15", start + LINE_EDGE + delays[bit], 0.0)
+            bench.edge("match15", start + 3.5, VDD)
+            bit += 1
+
+    traces = bench.traces(stop)
+    grid = np.unique(np.concatenate([trace[:, 0] for trace in traces.values()]))
+    return grid * 1e-9, {name: np.interp(grid, trace[:, 0], trace[:, 1]) for name, trace in traces.items()}
+
+
+def write_waveform(path, time, signals, style="{}", drop=()):
+    names = [name for name in signals if name not in drop]
+    header = " ".join(["time"] + [style.format(name) for name in names])
+    data = np.column_stack([time] + [signals[name] for name in names])
+    np.savetxt(path, data, fmt="% .10e", header=header, comments="")
+
+
+def run_search(path):
+    command = [sys.executable, SCRIPT, path, "--vdd", str(VDD), "--setup-ns", str(SETUP_NS)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+class SearchCase(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.scratch.name, "search.txt")
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def measure(self, style="v(xcore.{})", **options):
+        time, signals = build(**options)
+        write_waveform(self.path, time, signals, style)
+        result, figures = run_search(self.path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures
+
+    def assertFails(self):
+        result, _ = run_search(self.path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
+        return result.stderr
+
+
+# FIGURES
+
+class TestFigures(SearchCase):
+    def test_known_delay(self):
+        figures = self.measure(delays=[1.6] * 16)
+        self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 0.6 - 0.03 * 15 - SETUP_NS, delta=1e-4)
+        self.assertAlmostEqual(figures["ml_low_v"], VDD - ML_DIP, delta=1e-5)
+
+    def test_plain_names(self):
+        figures = self.measure(style="{}", delays=[1.6] * 16)
+        self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
+
+    def test_valid_later_than_match(self):
+        figures = self.measure(delays=[0.7] * 16)
+        self.assertAlmostEqual(figures["t_search_ns"], VALID_EDGE - LINE_EDGE, delta=1e-4)
+
+    def test_late_valid(self):
+        valid_edges = [VALID_EDGE] * 16
+        valid_edges[9] = 2.3
+        figures = self.measure(delays=[1.0] * 16, valid_edges=valid_edges)
+        self.assertAlmostEqual(figures["t_search_ns"], 2.3 - LINE_EDGE, delta=1e-4)
+
+    def test_worst_delay_early(self):
+        delays = [1.5] * 16
+        delays[2] = 2.0
+        figures = self.measure(delays=delays)
+        self.assertAlmostEqual(figures["t_search_ns"], 2.0, delta=1e-4)
+
+    def test_worst_delay_late(self):
+        delays = [1.5] * 16
+        delays[13] = 2.1
+        figures = self.measure(delays=delays)
+        self.assertAlmostEqual(figures["t_search_ns"], 2.1, delta=1e-4)
+
+    def test_worst_slack_early(self):
+        figures = self.measure(late_settle=(1, 7, 1.3))
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 1.3 - SETUP_NS, delta=1e-4)
+
+    def test_worst_slack_late(self):
+        figures = self.measure(late_settle=(15, 3, 1.35))
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 1.35 - SETUP_NS, delta=1e-4)
+
+    def test_worst_slack_full_match(self):
+        figures = self.measure(late_settle=(0, 11, 1.45))
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 1.45 - SETUP_NS, delta=1e-4)
+
+    def test_full_match_at_end(self):
+        figures = self.measure(full_matches=(16,), delays=[1.6] * 16)
+        self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
+        self.assertAlmostEqual(figures["ml_low_v"], VDD - ML_DIP, delta=1e-5)
+
+
+# FAILURES
+
+class TestFailures(SearchCase):
+    def test_missing_file(self):
+        self.assertFails()
+
+    def test_garbled_file(self):
+        with open(self.path, "w") as handle:
+            handle.write("time v(clk)\n0.0 1.0\nnot a waveform\n")
+        self.assertFails()
+
+    def test_fifteen_misses(self):
+        time, signals = build(misses=15)
+        write_waveform(self.path, time, signals)
+        self.assertIn("15 one-bit-miss", self.assertFails())
+
+    def test_missing_column(self):
+        time, signals = build()
+        write_waveform(self.path, time, signals, drop=("missin9",))
+        self.assertIn("missin9", self.assertFails())
+
+    def test_no_full_match(self):
+        time, signals = build(full_matches=())
+        write_waveform(self.path, time, signals)
+        self.assertIn("full-match", self.assertFails())
+
+    def test_no_searchline_edge(self):
+        time, signals = build()
+        signals["sl4"] = np.zeros_like(time)
+        signals["slb4"] = np.zeros_like(time)
+        write_waveform(self.path, time, signals)
+        self.assertIn("sl4", self.assertFails())
+
+    def test_no_valid_edge(self):
+        time, signals = build()
+        signals["valid"] = np.zeros_like(time)
+        write_waveform(self.path, time, signals)
+        self.assertIn("VALID", self.assertFails())
+
+
+if __name__ == "__main__":
+    unittest.main()
