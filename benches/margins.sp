@@ -13,9 +13,9 @@ vdd vdd 0 {vdd}
 vd   d_in   0 0
 vwe  we_in  0 pwl(0 0 {t_we} 0 {t_we+t_edge} {vdd})
 vast ast_in 0 pwl(0 0 {t_ast} 0 {t_ast+t_edge} {boost*vdd})
-xbd   d_in   d   vdd 0 sg13g2_buf_1
-xbwe  we_in  we  vdd 0 sg13g2_buf_1
-xbast ast_in ast vdd 0 sg13g2_buf_1
+xbd   d   d_in   vdd 0 sg13g2_buf_1
+xbwe  we  we_in  vdd 0 sg13g2_buf_1
+xbast ast ast_in vdd 0 sg13g2_buf_1
 
 xdrv d we ast bl blb vdd 0 write_driver
 
@@ -78,41 +78,42 @@ let t_sample = t_plate + 0.3n
 meas tran vbl_far find v(bl) at=t_sample
 let vbl_assist_v = vbl_far
 print vbl_assist_v
+set vbl_level = "$&vbl_far"
 
 * WRITE 0
 alter vwlc dc = vdd_cs
-alter vblc dc = vbl_far
+alter vblc dc = $vbl_level
 alter vblbc dc = vdd_cs
 alter rfq = 1
-dc vfq 0 $&vdd_cs 1m
+dc vfq 0 $&vdd_cs 5m
 wrdata write0_q.txt v(xcut.qb)
 alter rfq = 1e15
 alter rfqb = 1
-dc vfqb 0 $&vdd_cs 1m
+dc vfqb 0 $&vdd_cs 5m
 wrdata write0_qb.txt v(xcut.q)
 alter rfqb = 1e15
 
 * WRITE 1
 alter vblc dc = vdd_cs
-alter vblbc dc = vbl_far
+alter vblbc dc = $vbl_level
 alter rfq = 1
-dc vfq 0 $&vdd_cs 1m
+dc vfq 0 $&vdd_cs 5m
 wrdata write1_q.txt v(xcut.qb)
 alter rfq = 1e15
 alter rfqb = 1
-dc vfqb 0 $&vdd_cs 1m
+dc vfqb 0 $&vdd_cs 5m
 wrdata write1_qb.txt v(xcut.q)
 alter rfqb = 1e15
 
 * HOLD
 alter vwlc dc = 0
-alter vblc dc = vbl_far
+alter vblc dc = $vbl_level
 alter vblbc dc = vdd_cs
 alter rfq = 1
-dc vfq 0 $&vdd_cs 1m
+dc vfq 0 $&vdd_cs 5m
 wrdata hold_q.txt v(xcut.qb)
 alter rfq = 1e15
 alter rfqb = 1
-dc vfqb 0 $&vdd_cs 1m
+dc vfqb 0 $&vdd_cs 5m
 wrdata hold_qb.txt v(xcut.q)
 .endc

@@ -30,12 +30,20 @@ def check_curve(path, sweep, response, vdd):
         raise MeasureError(f"{path}: response rises by {rise.max():.4g} V, not monotonic")
 
 
+def inside_rails(response, vdd):
+    # A boosted bitline pulls the low node below ground, and its pull-down then
+    # lifts it back towards VSS as the sweep goes on. The other curve only spans
+    # the rails, so the response is clipped to them before it is judged.
+    return np.clip(response, 0.0, vdd)
+
+
 def read_butterfly(folder, prefix):
     paths = [os.path.join(folder, f"{prefix}_{side}.txt") for side in ("q", "qb")]
     curves = [read_curve(path) for path in paths]
     vdd = max(sweep[-1] for sweep, _ in curves)
     if vdd <= 0:
         raise MeasureError(f"{paths[0]}: sweep top {vdd:.4g} V is not positive")
+    curves = [(sweep, inside_rails(response, vdd)) for sweep, response in curves]
     for path, (sweep, response) in zip(paths, curves):
         check_curve(path, sweep, response, vdd)
     return curves[0], curves[1], vdd

@@ -29,6 +29,7 @@ module tobra_tag_cosim (
   localparam real Tcq        = 0.293;
   localparam real SlowFactor = 1.5;
   localparam real HalfPeriod = 1.0;
+  localparam real CosimDelay = 0.1;     // delay=100p on the decks' d_cosim model line
   localparam int  MaxWait    = 16;      // cycles to take a request or see valid
   localparam logic [15:0] Key = 16'h0F0F;
 
@@ -47,7 +48,7 @@ module tobra_tag_cosim (
 `endif
 
   // SEQUENCER
-  logic        rst_n;
+  logic        clock, rst_n;
   logic        req, write;
   logic [3:0]  addr;
   logic [15:0] data;
@@ -55,7 +56,7 @@ module tobra_tag_cosim (
   logic        pre_n_int, we_int, ast_int, valid_int, ready_int;
 
   tobra_tag_ctrl sequencer (
-    .clk        (clk),
+    .clk        (clock),
     .rst_n      (rst_n),
     .range_fast (range_fast),
     .req        (req),
@@ -76,11 +77,17 @@ module tobra_tag_cosim (
   );
 
   // CLOCK TO OUTPUT
+  // d_cosim adds its delay parameter to every output but passes miss on
+  // time, so outputs leave here CosimDelay early and reach the core one Tcq
+  // after the edge that samples miss. Keep CosimDelay above the largest time
+  // step near an edge. Below it d_cosim cuts steps back to outputs it has only
+  // just found, and a failed cut step leaves SPICE behind Icarus. The step,
+  // done and errors probes change on clock and reach SPICE CosimDelay late.
   // Nonblocking assignments with an intra-assignment delay act as transport
-  // delays, so every edge reaches SPICE exactly one Tcq after the clock.
-  realtime tcq_now;
+  // delays.
+  realtime launch;
 
-  assign tcq_now = slow ? SlowFactor * Tcq : Tcq;
+  assign launch = (slow ? SlowFactor * Tcq : Tcq) - CosimDelay;
 
   initial begin
     wl_in = '0;
@@ -95,27 +102,32 @@ module tobra_tag_cosim (
     ready = 1'b0;
   end
 
-  always @(wl_in_int) wl_in <= #(tcq_now) wl_in_int;
-  always @(s_int)     s     <= #(tcq_now) s_int;
-  always @(sb_int)    sb    <= #(tcq_now) sb_int;
-  always @(pre_n_int) pre_n <= #(tcq_now) pre_n_int;
-  always @(d_int)     d     <= #(tcq_now) d_int;
-  always @(we_int)    we    <= #(tcq_now) we_int;
-  always @(ast_int)   ast   <= #(tcq_now) ast_int;
-  always @(match_int) match <= #(tcq_now) match_int;
-  always @(valid_int) valid <= #(tcq_now) valid_int;
-  always @(ready_int) ready <= #(tcq_now) ready_int;
+  always @(wl_in_int) wl_in <= #(launch) wl_in_int;
+  always @(s_int)     s     <= #(launch) s_int;
+  always @(sb_int)    sb    <= #(launch) sb_int;
+  always @(pre_n_int) pre_n <= #(launch) pre_n_int;
+  always @(d_int)     d     <= #(launch) d_int;
+  always @(we_int)    we    <= #(launch) we_int;
+  always @(ast_int)   ast   <= #(launch) ast_int;
+  always @(match_int) match <= #(launch) match_int;
+  always @(valid_int) valid <= #(launch) valid_int;
+  always @(ready_int) ready <= #(launch) ready_int;
 
   // CLOCK AND RESET
-  // The clock stops low once clock_run falls, at the end of a full cycle.
+  // Rising edges of clock fall on odd nanoseconds and reset ends at 4 ns.
+  // The clk probe leads clock by CosimDelay, so it reaches SPICE on the edge.
+  // Both stop low once clock_run falls, at the end of a full cycle.
   logic clock_run;
 
   initial begin
+    clock     = 1'b0;
     clk       = 1'b0;
     clock_run = 1'b1;
     while (clock_run) begin
-      #(HalfPeriod) clk = 1'b1;
-      #(HalfPeriod) clk = 1'b0;
+      #(HalfPeriod - CosimDelay) clk = 1'b1;
+      #(CosimDelay)              clock = 1'b1;
+      #(HalfPeriod - CosimDelay) clk = 1'b0;
+      #(CosimDelay)              clock = 1'b0;
     end
   end
 
@@ -156,57 +168,95 @@ module tobra_tag_cosim (
     add_errors(wrong);
   endtask
 
+  // SCOREBOARD
+  // A search waits here from the edge that takes it to its valid, oldest
+  // first. The scoreboard moves head with a nonblocking assignment, so the
+  // driver sees a finished search one edge after valid, at the end of the
+  // cycle after valid.
+  localparam int Depth = 4;
+
+  logic [15:0] pending_match [Depth];
+  int          pending_cycle [Depth];
+  int          head, tail;
+  int          cycle;
+
+  initial begin
+    head  = 0;
+    tail  = 0;
+    cycle = 0;
+  end
+
+  always @(posedge clock) begin
+    cycle <= cycle + 1;
+    if (head != tail) begin
+      if (valid_int) begin
+        check_match(pending_match[head % Depth]);
+        head <= head + 1;
+      end else if (cycle - pending_cycle[head % Depth] >= MaxWait) begin
+        add_errors(1);
+        head <= head + 1;
+      end
+    end
+  end
+
   // OPERATIONS
-  // Each task starts right after a rising edge and ends on one. Inputs change
-  // with nonblocking assignments, and sequencer outputs are read before the
-  // edge updates them, so both sides see the values of the cycle just ended.
-  task automatic take_request(input logic write_op, input logic [3:0] entry,
-                              input logic [15:0] word, output logic taken);
+  // Requests change right after a rising edge with nonblocking assignments,
+  // and ready is read before the edge updates it. The next request is raised
+  // at the edge that takes the current one, so operations follow back to
+  // back. A marked search holds the driver until its window closes, which
+  // leaves one cycle with step at zero before the next window.
+  task automatic issue(input logic write_op, input int entry,
+                       input logic [15:0] word, input logic [1:0] code);
+    logic taken;
+    int   target;
     req   <= 1'b1;
     write <= write_op;
-    addr  <= entry;
+    addr  <= 4'(entry);
     data  <= word;
     taken = 1'b0;
     for (int n = 0; n < MaxWait && !taken; n++) begin
-      @(posedge clk);
+      @(posedge clock);
       taken = ready_int;
     end
     req <= 1'b0;
+
+    if (!taken) begin
+      add_errors(1);
+    end else if (write_op) begin
+      stored[entry] = word;
+    end else begin
+      pending_match[tail % Depth] = expected_match(word);
+      pending_cycle[tail % Depth] = cycle;
+      tail++;
+    end
+
+    if (taken && code != 2'd0) begin
+      step <= code;
+      target = tail;
+      for (int n = 0; n < 2 * MaxWait && head != target; n++) @(posedge clock);
+      step <= 2'd0;
+    end
   endtask
 
   task automatic write_entry(input int entry, input logic [15:0] word);
-    logic taken, idle;
-    take_request(1'b1, 4'(entry), word, taken);
-    stored[entry] = word;
-    idle = 1'b0;
-    for (int n = 0; n < MaxWait && taken && !idle; n++) begin
-      @(posedge clk);
-      idle = ready_int;
-    end
-    if (!idle) add_errors(1);
+    issue(1'b1, entry, word, 2'd0);
   endtask
 
   task automatic search_as(input logic [15:0] search_key, input logic [1:0] code);
-    logic [15:0] expected;
-    logic        taken, seen;
-    expected = expected_match(search_key);
-    step <= code;
-    take_request(1'b0, 4'd0, search_key, taken);
-    seen = 1'b0;
-    for (int n = 0; n < MaxWait && taken && !seen; n++) begin
-      @(posedge clk);
-      if (valid_int) begin
-        seen = 1'b1;
-        check_match(expected);
-      end
-    end
-    if (!seen) add_errors(1);
-    @(posedge clk);
-    step <= 2'd0;
+    issue(1'b0, 0, search_key, code);
   endtask
 
+  task automatic drain();
+    for (int n = 0; n < 2 * MaxWait && head != tail; n++) @(posedge clock);
+  endtask
+
+  // A marked search starts only after every earlier valid, so that the only
+  // valid in its window is its own.
   task automatic search(input logic [15:0] search_key);
-    search_as(search_key, search_code(search_key));
+    logic [1:0] code;
+    code = search_code(search_key);
+    if (code != 2'd0) drain();
+    search_as(search_key, code);
   endtask
 
   // PROGRAMS
@@ -229,6 +279,8 @@ module tobra_tag_cosim (
     search(Key);
   endtask
 
+  // The measured search follows the second one back to back, so its window
+  // opens with the precharge that restores the matchlines of that search.
   task automatic run_energy();
     for (int e = 0; e < 16; e++) write_entry(e, Key ^ (16'(1) << e));
     search_as(Key, 2'd0);
@@ -239,8 +291,9 @@ module tobra_tag_cosim (
   task automatic run_standby();
     write_checkerboard(1'b0);
     search(16'h5555);
+    drain();
     clock_run = 1'b0;
-    @(negedge clk);
+    @(negedge clock);
   endtask
 
   // PROGRAM FLOW
@@ -260,7 +313,7 @@ module tobra_tag_cosim (
     end
 
     @(posedge rst_n);
-    @(posedge clk);
+    @(posedge clock);
 
     case (Program)
       ProgramArray, ProgramSearch: run_array();
@@ -269,6 +322,7 @@ module tobra_tag_cosim (
       default:                     add_errors(255);
     endcase
 
+    drain();
     done = 1'b1;
   end
 
