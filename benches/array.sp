@@ -6,7 +6,7 @@ Full array, whole test sequence
 
 .include ../spice/cam_core.sp
 .include sequencer.inc
-.model tobra_tag_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/array.vvp"]
+.model tobra_tag_seq d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/array.vvp"]
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -23,12 +23,13 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 + vdd 0 cam_core
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 
 .control
 run
 .include error_count.inc
 let errors = sequence_errors
 print errors
+rusage all
 .endc
 .end

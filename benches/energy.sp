@@ -6,7 +6,7 @@ Search energy, every entry a one-bit miss
 
 .include ../spice/cam_core.sp
 .include sequencer.inc
-.model tobra_tag_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/energy.vvp"]
+.model tobra_tag_seq d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/energy.vvp"]
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 .save v(xcore.ml13)
 .save v(xcore.ml14)
 .save v(xcore.ml15)
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 
 * MEASURED SEARCH
 * The window opens with the precharge that restores the previous search's
@@ -48,7 +48,7 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 .control
 run
 .include error_count.inc
-let cycles = 3 + 5 * (half < 0.5)
+let cycles = 3 + 5 * (half lt 0.5)
 meas tran search_start when v(step1)=$&half rise=1
 let search_end = search_start + cycles * 2n
 meas tran supply_charge integ i(vdd) from=$&search_start to=$&search_end
@@ -73,22 +73,22 @@ meas tran ml12_low min v(xcore.ml12) from=$&search_start to=$&search_end
 meas tran ml13_low min v(xcore.ml13) from=$&search_start to=$&search_end
 meas tran ml14_low min v(xcore.ml14) from=$&search_start to=$&search_end
 meas tran ml15_low min v(xcore.ml15) from=$&search_start to=$&search_end
-let held = held + (ml0_low > half)
-let held = held + (ml1_low > half)
-let held = held + (ml2_low > half)
-let held = held + (ml3_low > half)
-let held = held + (ml4_low > half)
-let held = held + (ml5_low > half)
-let held = held + (ml6_low > half)
-let held = held + (ml7_low > half)
-let held = held + (ml8_low > half)
-let held = held + (ml9_low > half)
-let held = held + (ml10_low > half)
-let held = held + (ml11_low > half)
-let held = held + (ml12_low > half)
-let held = held + (ml13_low > half)
-let held = held + (ml14_low > half)
-let held = held + (ml15_low > half)
+let held = held + (ml0_low gt half)
+let held = held + (ml1_low gt half)
+let held = held + (ml2_low gt half)
+let held = held + (ml3_low gt half)
+let held = held + (ml4_low gt half)
+let held = held + (ml5_low gt half)
+let held = held + (ml6_low gt half)
+let held = held + (ml7_low gt half)
+let held = held + (ml8_low gt half)
+let held = held + (ml9_low gt half)
+let held = held + (ml10_low gt half)
+let held = held + (ml11_low gt half)
+let held = held + (ml12_low gt half)
+let held = held + (ml13_low gt half)
+let held = held + (ml14_low gt half)
+let held = held + (ml15_low gt half)
 let errors = sequence_errors + held
 print errors
 .endc

@@ -36,6 +36,7 @@ ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $run/cell_loads.inc"
+    echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     echo ".include $root/spice/cam_critical.sp"
     echo ".include $root/benches/sequencer.inc"
     sed "s|\$ROOT|$root|g" benches/search.sp

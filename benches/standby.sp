@@ -6,7 +6,7 @@ Standby current after writes, clock stopped
 
 .include ../spice/cam_core.sp
 .include sequencer.inc
-.model tobra_tag_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/standby.vvp"]
+.model tobra_tag_seq d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/standby.vvp"]
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 + vdd 0 cam_core
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) i(vdd)
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 
 * STANDBY WINDOW
 * The last 40 ns of the run, at least 40 ns after the clock stopped.
@@ -32,7 +32,7 @@ run
 .include error_count.inc
 let window_start = tend - 40n
 meas tran idle_start when v(done)=$&half rise=1
-let late = idle_start > (tend - 80n)
+let late = idle_start gt (tend - 80n)
 meas tran supply_current avg i(vdd) from=$&window_start to=$&tend
 let i_standby_ua = -supply_current * 1e6
 print i_standby_ua

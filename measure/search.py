@@ -59,6 +59,17 @@ def code_windows(time, signals, half):
     return windows
 
 
+def split_searches(windows, valid_rises, guard):
+    # Back-to-back searches of one code leave the code unbroken, so such a run
+    # is cut a little after each VALID rise but its last.
+    searches = []
+    for code, start, stop in windows:
+        inside = between(valid_rises, start, stop) if code in (FULL_MATCH, ONE_BIT_MISS) else []
+        bounds = [start] + [rise + guard for rise in inside[:-1]] + [stop]
+        searches += [(code, low, high) for low, high in zip(bounds[:-1], bounds[1:])]
+    return searches
+
+
 # MEASUREMENT
 
 def describe(start):
@@ -74,7 +85,10 @@ def measure(time, signals, vdd, setup):
                                           for kind in ("sl", "slb")])) for bit in range(BITS)]
     miss_crossings = [crossings(time, signals[f"missin{entry}"], half) for entry in range(ENTRIES)]
 
-    windows = code_windows(time, signals, half)
+    if len(clock_rises) < 2:
+        raise MeasureError("found fewer than two clk rises")
+    period = np.median(np.diff(clock_rises))
+    windows = split_searches(code_windows(time, signals, half), valid_rises, period / 4)
     count = sum(code == ONE_BIT_MISS for code, _, _ in windows)
     if count != BITS:
         raise MeasureError(f"found {count} one-bit-miss windows, expected {BITS}")

@@ -44,9 +44,10 @@ class Bench:
         return traces
 
 
-def build(delays=None, valid_edges=None, late_settle=None, full_matches=(0,), misses=16):
+def build(delays=None, valid_edges=None, late_settle=None, full_matches=(0,), misses=16, unbroken=False):
     # Delays run from the searchline rise to the match15 fall of each miss, and
     # late_settle adds a missin glitch given as (search, entry, time in window).
+    # With unbroken, back-to-back searches of one code hold the code between them.
     delays = delays or [1.0] * misses
     valid_edges = valid_edges or [VALID_EDGE] * misses
     bench = Bench()
@@ -65,15 +66,18 @@ def build(delays=None, valid_edges=None, late_settle=None, full_matches=(0,), mi
     bit = 0
     for index, code in enumerate(codes):
         start = 1.0 + 4.0 * index
-        bench.edge("step0" if code == 1 else "step1", start, VDD)
-        bench.edge("step0" if code == 1 else "step1", start + WINDOW, 0.0)
+        step = "step0" if code == 1 else "step1"
+        if not (unbroken and index > 0 and codes[index - 1] == code):
+            bench.edge(step, start, VDD)
+        if not (unbroken and index + 1 < len(codes) and codes[index + 1] == code):
+            bench.edge(step, start + WINDOW, 0.0)
         bench.edge("valid", start + 0.2, 0.0)
 
         # Searchlines, with a falling edge ahead of each rising one
         lines = range(16) if code == 1 else [bit]
         for line in lines:
             falling, rising = (f"sl{line}", f"slb{line}") if line % 2 else (f"slb{line}", f"sl{line}")
-            bench.edge(falling, start - 0.5, VDD)
+            bench.edge(falling, start - (2.5 if unbroken else 0.5), VDD)
             bench.edge(falling, start + 0.1, 0.0)
             bench.edge(rising, start + LINE_EDGE + 0.01 * (line - lines[0]), VDD)
             bench.edge(rising, start + 2.8, 0.0)
@@ -156,6 +160,12 @@ class TestFigures(SearchCase):
         self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
         self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 0.6 - 0.03 * 15 - SETUP_NS, delta=1e-4)
         self.assertAlmostEqual(figures["ml_low_v"], VDD - ML_DIP, delta=1e-5)
+
+    def test_unbroken_code(self):
+        delays = [1.0] * 16
+        delays[9] = 1.3
+        figures = self.measure(delays=delays, unbroken=True)
+        self.assertAlmostEqual(figures["t_search_ns"], 1.3, delta=0.01)
 
     def test_plain_names(self):
         figures = self.measure(style="{}", delays=[1.6] * 16)

@@ -196,6 +196,17 @@ class TestFailures(SnmCase):
         write_curve(os.path.join(self.folder, "hold_q.txt"), voltage, linear_inverter(0.35)(voltage) + bump)
         self.assertIn("monotonic", self.assertFails("hold"))
 
+    def test_below_ground_recovery(self):
+        # A boosted bitline takes the low node below ground, and it climbs back
+        # towards VSS as the sweep goes on. That part lies outside the rails.
+        write_butterfly(self.folder, "hold", linear_inverter(0.35), linear_inverter(0.35))
+        voltage = sweep()
+        dip = np.interp(voltage, [0, 0.6 * VDD, 0.7 * VDD, VDD], [0, 0, -0.15, -0.05])
+        write_curve(os.path.join(self.folder, "hold_q.txt"), voltage, linear_inverter(0.35)(voltage) + dip)
+        result, figures = run_snm("hold", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertClose(figures["hold_snm_v"], 0.35 * VDD, 0.002)
+
     def test_missing_file(self):
         write_butterfly(self.folder, "hold", linear_inverter(0.35), linear_inverter(0.35))
         os.remove(os.path.join(self.folder, "hold_qb.txt"))

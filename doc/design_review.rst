@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it
+by hand. A second reading of the plan and the specification added four cases (R1 to R4
+below). Each finding is kept here with the case that failed, its severity, the fix and
+the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Low-range write at sf_cold, 0.9 V. A flipped or leaking cell drains NBL to near
+       VSS, so a settled assist level taken from a full write is about 0 V and the
+       margin rows measure an unassisted write with the boost dead.
+     - high
+     - The assist level is taken with every WL low, 0.3 ns after the plate edge, printed,
+       and applied as a DC bitline bias.
+     - margins bench, rows assist_level and assist_depth
+   * - 2
+     - One-bit miss at ss_cold. Searchlines launched on a falling edge leave a half-cycle
+       path, and zero-delay RTL hides launch and capture.
+     - high
+     - Every control edge on a rising edge, one gap cycle after precharge, sequencer
+       outputs delayed by the library's slow clock-to-output delay (1.5 times at 0.9 V).
+     - search bench, row strobe_slack
+   * - 3
+     - Full-array run in the low range at 10 ps steps takes 28 to 42 minutes, and the
+       whole CI 200 to 270 CPU-minutes.
+     - high
+     - Clock made inside the co-simulation, no forced step, only needed nodes saved, no
+       idle cycle between requests, array bench listed first with 60 minutes.
+     - CPU report in the README
+   * - 4
+     - Standby at ff, 125 C, 0.9 V was budgeted from typical leakage.
+     - high
+     - Budget by off width at 5.5 and 11 nA/um, 6T near minimum width.
+     - standby bench, row standby_current
+   * - 5
+     - Energy and standby with the sequencer as RTL draw nothing for the logic, and an idle
+       MATCH of 0x0000 looks like an all-miss search.
+     - high
+     - Key and MATCH registers clock gated, both figures labelled core only, and the
+       energy bench counts VALID, discharged matchlines and MATCH as errors.
+     - energy bench, row energy_function, pending item for the logic share
+   * - 6
+     - Range edges (1.08 V in both ranges, 1.32 V) never simulated.
+     - medium
+     - Function at 1.32 V, rows write_margin_fast and hold_margin_top.
+     - search bench at 1.32 V, margins rows
+   * - 7
+     - RANGE lowered before VDD falls from 1.32 V puts 1.66 V across the access devices.
+     - medium
+     - RANGE and VDD change only while idle, the model drives X when they disagree.
+     - logic bench (not built yet, listed as pending)
+   * - 8
+     - Neither checkerboard word is searched, so the 1-to-0 write of the critical cell is
+       never checked.
+     - medium
+     - Both words searched after each phase, 0x5555 in odd entries.
+     - array and search benches, row function
+   * - 9
+     - Coupling from a discharging entry 14 onto the full-match entry 15 is not simulated.
+     - medium
+     - Entries 15, 14, 1 and 0 are cells in the critical path, and the bench prints the
+       lowest full-match matchline before the strobe.
+     - search bench (ml_low_v), layout (not drawn yet)
+   * - 10
+     - Minimum cap_cmim gives -0.086 V, and NMOS devices with a source on NBL drain the
+       boost at ff, 125 C.
+     - medium
+     - Cb of about 2.5 um2, and the gates of those devices follow NBL while AST is high.
+     - row assist_level
+   * - 11
+     - Nothing times the sequencer at 0.9 V.
+     - medium
+     - Setup margin of 0.8 ns at the slow library corner, and a transistor run of the
+       routed netlist at 0.9 V.
+     - flow bench (not built yet, listed as pending)
+   * - R1
+     - Low range, sf_cold, 0.9 V. With AST rising together with WL, the clamp opens while
+       WL is still rising, and the cell's pull-up recharges the floating bitline before
+       the plate falls, so a weak cell is not written. No row saw it, because the assist
+       level is taken with every WL low and the function runs only nominal cells.
+     - high
+     - AST rises one cycle after WL, so the clamp holds NBL at VSS until the boost starts.
+     - row weak_write (transient write, with the driver, of a cell skewed to its 6-sigma
+       weak case)
+   * - R2
+     - Fast range, 1.08 V. MISS was strobed two cycles after launch, so MATCH at the port
+       came more than 3 ns after the searchline edge, while the bench measured only to
+       MISS.
+     - high
+     - Search time is measured to the MATCH port, and the fast evaluate window is one
+       cycle.
+     - search bench, rows search_time_fast and strobe_slack
+   * - R3
+     - Standby with the sequencer as RTL leaves out the leakage of about 40 registers and
+       their gates, several uA at ff, 125 C.
+     - high
+     - The synthesised sequencer's idle leakage at the same corner is to be added to
+       i_standby_ua before the comparison.
+     - not built yet, listed as pending
+   * - R4
+     - wsnm_v was undefined, and taking the larger lobe counts an unwritable cell, whose old
+       state survives, as a good write.
+     - high
+     - wsnm_v is the signed smallest square on the old state's side, negative while that
+       state survives.
+     - measurement tests with writable and unwritable butterflies in both directions
