@@ -3,7 +3,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL := rtl/tobra_tag_ctrl.sv
+RTL := $(wildcard rtl/*.sv)
 COSIM := benches/cosim/tobra_tag_cosim.sv
 PROGRAMS := array search energy standby
 IMAGES := $(PROGRAMS:%=build/cosim/%.vvp)

@@ -2,11 +2,11 @@ Full array, whole test sequence
 .param vdd=1.2
 .param range_fast=-1
 .param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
-.param tstop={fast > 0.5 ? 460n : 680n}
+.param tstop={fast > 0.5 ? 560n : 800n}
 
 .include ../spice/cam_core.sp
 .include sequencer.inc
-.model tobra_tag_seq d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/array.vvp"]
+.model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/cosim/array.vvp"]
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 + vdd 0 cam_core
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
-.tran 0.5n {tstop}
+.tran 0.25n {tstop}
 
 .control
 run

@@ -2,11 +2,11 @@ Search energy, every entry a one-bit miss
 .param vdd=1.2
 .param range_fast=-1
 .param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
-.param tstop={fast > 0.5 ? 180n : 260n}
+.param tstop={fast > 0.5 ? 200n : 280n}
 
 .include ../spice/cam_core.sp
 .include sequencer.inc
-.model tobra_tag_seq d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/energy.vvp"]
+.model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/cosim/energy.vvp"]
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 .save v(xcore.ml13)
 .save v(xcore.ml14)
 .save v(xcore.ml15)
-.tran 0.5n {tstop}
+.tran 0.25n {tstop}
 
 * MEASURED SEARCH
 * The window opens with the precharge that restores the previous search's

@@ -4,12 +4,12 @@ set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
-setup_ns=0.10   # sg13g2_dfrbp_1 setup at the slow corner
+setup_ns=0.19   # sg13g2_dfrbp_1 setup at the slow corner, 18.6 ps slews
 
 simulate() {
     local name=$1
     (cd "$run" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "search: ngspice failed on $name, see $run/$name.log" >&2; exit 1; }
-    if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|failed!|no such vector' "$run/$name.log"; then
+    if grep -qiE '^(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector' "$run/$name.log"; then
         echo "search: $name did not run cleanly, see $run/$name.log" >&2
         exit 1
     fi

@@ -1,7 +1,7 @@
 * Body of the critical-path search deck
 .param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
-.param tstop={fast > 0.5 ? 460n : 680n}
-.model tobra_tag_seq d_cosim simulation="ivlng" delay=100p sim_args=["./search.vvp"]
+.param tstop={fast > 0.5 ? 560n : 800n}
+.model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["./search.vvp"]
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -22,7 +22,7 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 .save v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7) v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15)
 .save v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7) v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15)
 .save v(missin0) v(missin1) v(missin2) v(missin3) v(missin4) v(missin5) v(missin6) v(missin7) v(missin8) v(missin9) v(missin10) v(missin11) v(missin12) v(missin13) v(missin14) v(missin15)
-.tran 0.5n {tstop}
+.tran 0.25n {tstop}
 
 .control
 run

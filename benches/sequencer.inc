@@ -1,8 +1,8 @@
 * SEQUENCER
 * Port order follows tobra_tag_cosim, most significant bit first within
 * each Verilog port, as the ivlng shim maps them. The deck's model line
-* sets delay=100p, the CosimDelay that tobra_tag_cosim takes off every
-* output. With the default of 1 ns every edge would reach the core 0.9 ns
+* sets delay=250p, the CosimDelay that tobra_tag_cosim takes off every
+* output. With the default of 1 ns every edge would reach the core 0.75 ns
 * late while miss is still sampled on time.
 aseq [ dig_miss15 dig_miss14 dig_miss13 dig_miss12 dig_miss11 dig_miss10 dig_miss9 dig_miss8 dig_miss7 dig_miss6 dig_miss5 dig_miss4 dig_miss3 dig_miss2 dig_miss1 dig_miss0
 + dig_range

@@ -2,11 +2,11 @@ Standby current after writes, clock stopped
 .param vdd=1.2
 .param range_fast=-1
 .param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
-.param tstop={fast > 0.5 ? 200n : 280n}
+.param tstop={fast > 0.5 ? 240n : 300n}
 
 .include ../spice/cam_core.sp
 .include sequencer.inc
-.model tobra_tag_seq d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/standby.vvp"]
+.model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/cosim/standby.vvp"]
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 + vdd 0 cam_core
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) i(vdd)
-.tran 0.5n {tstop}
+.tran 0.25n {tstop}
 
 * STANDBY WINDOW
 * The last 40 ns of the run, at least 40 ns after the clock stopped.

@@ -11,7 +11,7 @@ module tobra_tag_clock_gate (
   // The latch is transparent while clk is low, so an enable that changes
   // after the rising edge cannot cut or stretch the high phase.
   always_latch begin
-    if (!clk) enable_latched <= enable;
+    if (!clk) enable_latched = enable;
   end
 
   assign gated_clk = clk & enable_latched;

@@ -29,7 +29,7 @@ module tobra_tag_cosim (
   localparam real Tcq        = 0.293;
   localparam real SlowFactor = 1.5;
   localparam real HalfPeriod = 1.0;
-  localparam real CosimDelay = 0.1;     // delay=100p on the decks' d_cosim model line
+  localparam real CosimDelay = 0.25;    // delay=250p on the decks' d_cosim model line
   localparam int  MaxWait    = 16;      // cycles to take a request or see valid
   localparam logic [15:0] Key = 16'h0F0F;
 
