@@ -2,7 +2,7 @@ Full array, whole test sequence
 .param vdd=1.2
 .param range_fast=-1
 .param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
-.param tstop={fast > 0.5 ? 560n : 800n}
+.param tstop={fast > 0.5 ? 560n : 700n}
 
 .include ../spice/cam_core.sp
 .include sequencer.inc

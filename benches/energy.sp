@@ -44,11 +44,11 @@ xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_i
 * MEASURED SEARCH
 * The window opens with the precharge that restores the previous search's
 * matchlines and spans exactly one search period, three cycles in the fast
-* range and eight in the low range.
+* range and six in the low range.
 .control
 run
 .include error_count.inc
-let cycles = 3 + 5 * (half lt 0.5)
+let cycles = 3 + 3 * (half lt 0.5)
 meas tran search_start when v(step1)=$&half rise=1
 let search_end = search_start + cycles * 2n
 meas tran supply_charge integ i(vdd) from=$&search_start to=$&search_end

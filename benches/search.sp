@@ -1,6 +1,6 @@
 * Body of the critical-path search deck
 .param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
-.param tstop={fast > 0.5 ? 560n : 800n}
+.param tstop={fast > 0.5 ? 560n : 700n}
 .model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["./search.vvp"]
 
 * SUPPLY AND PINS

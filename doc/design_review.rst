@@ -75,7 +75,9 @@ the test or run that now covers it.
      - Minimum cap_cmim gives -0.086 V, and NMOS devices with a source on NBL drain the
        boost at ff, 125 C.
      - medium
-     - Cb of about 2.5 um2, and the gates of those devices follow NBL while AST is high.
+     - Cb of 2.56 um2. The predrivers of the pull-downs have their low level on NBL. The
+       clamp's gate stays at VSS and the clamp is kept at 0.6 um, since a gate on NBL lost
+       a third of the boost (see the design failures).
      - row assist_level
    * - 11
      - Nothing times the sequencer at 0.9 V.
@@ -85,11 +87,17 @@ the test or run that now covers it.
      - flow bench (not built yet, listed as pending)
    * - R1
      - Low range, sf_cold, 0.9 V. With AST rising together with WL, the clamp opens while
-       WL is still rising, and the cell's pull-up recharges the floating bitline before
-       the plate falls, so a weak cell is not written. No row saw it, because the assist
-       level is taken with every WL low and the function runs only nominal cells.
+       WL is still rising, and the cell being written recharges the floating bitline
+       before the plate falls, so the boost is used up before it can help a weak cell.
+       No row would see it, because the assist level is taken with every WL low and the
+       function runs only nominal cells.
      - high
      - AST rises one cycle after WL, so the clamp holds NBL at VSS until the boost starts.
+       At sf_cold, 125 C, 0.9 V the weak-write bench gives a lowest bitline of -0.100 V
+       with AST one cycle late and -0.053 V with AST together with WL
+       (`signoff sim signoff/tobra_tag.toml weak_write --corner sf_cold`, the second with
+       `--at ast_cycles=0`). The 6-sigma cell was written in both cases, so at these sizes
+       the case costs boost, not function.
      - row weak_write (transient write, with the driver, of a cell skewed to its 6-sigma
        weak case)
    * - R2

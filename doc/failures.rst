@@ -25,3 +25,51 @@ Kit devices instantiated with an M prefix
 The kit's sg13_lv devices are subcircuits, and ngspice could not find a model for them
 when they were instantiated as M elements inside our own subcircuits. Every device is
 now an X instance.
+
+NBL clamp gate on NBL lost a third of the boost
+-----------------------------------------------
+
+The first write driver returned the clamp's gate to NBL through an inverter whose NMOS
+source sat on NBL, so that the clamp could not conduct while NBL was below ground. As
+the clamp opened, its own gate charge landed on NBL, and the assist level at tt, 0.9 V
+was -0.109 V instead of -0.164 V. The clamp's gate inverter now returns to VSS, and the
+clamp stays at 0.6 um, where it leaks 49 nA at an NBL of -0.15 V (ff, 125 C) against
+1.09 uA for the 16 unselected cells. The predrivers of the bitline pull-downs still have
+their low level on NBL.
+
+Co-simulation step too small for the CPU budget
+-----------------------------------------------
+
+The first decks ran `.tran 20p`, and ngspice took the 20 ps print step as its largest
+time step, so every clock cycle cost 110 to 117 steps and a fast-range array run 34 CPU
+minutes. A larger step let ngspice step past outputs that d_cosim had just scheduled,
+and Icarus then reported time reversals. The d_cosim delay is now 250 ps, the wrapper
+launches its outputs 250 ps early so that they still reach the core one clock-to-output
+delay after the edge, and the largest step is 250 ps. The search bench then takes about
+31 steps a cycle with no time reversal.
+
+Comparisons in control blocks taken as redirections
+---------------------------------------------------
+
+In an ngspice control block, `let x = a > b` writes the vector `a` into a file named
+`b`, so the first error counts were never formed. The control blocks now use `gt` and
+`lt`.
+
+Boosted write curves rejected as non-monotonic
+----------------------------------------------
+
+With the bitline below ground, the low node of a write butterfly follows it below VSS
+and climbs back as the sweep turns its pull-down on, which the noise-margin extraction
+read as a non-monotonic curve. Each response is now clipped to the rails before it is
+judged, since the other curve only spans the rails. A test with such a dip was added.
+
+Search runs at ss_cold timed out, and the 0.9 V array run aborted
+-----------------------------------------------------------------
+
+The first whole sign-off run lost every search run at ss_cold to the 40-minute limit,
+and the full array at 0.9 V stopped at 3.17 ns with a time step too small. At ss_cold
+the time steps were no more numerous than at tt, but ngspice's default sparse solver
+spent 64 of 84 seconds factoring the matrix (a 12 ns run of the critical path). With
+the KLU solver (`klu` in the sign-off options) the same run factors in 0.2 seconds and
+takes 6.8 seconds in all, with the same iteration count, and the 0.9 V array run goes
+past the point where it stopped. KLU is not used for `.noise`, which no bench runs.

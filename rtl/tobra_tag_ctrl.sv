@@ -29,7 +29,7 @@ module tobra_tag_ctrl (
   localparam int FastPrecharge = 1;
   localparam int LowPrecharge  = 2;
   localparam int FastEvaluate  = 1;
-  localparam int LowEvaluate   = 5;
+  localparam int LowEvaluate   = 3;   // shortened from 5, the least low-range strobe slack was 6.8 ns
   localparam int LineCycles    = 2;
 
   typedef enum logic [2:0] {
