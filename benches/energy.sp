@@ -8,6 +8,11 @@ Search energy, every entry a one-bit miss
 .include sequencer.inc
 .model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/cosim/energy.vvp"]
 
+* The sequencer runs as RTL and draws nothing, so e_search_pj covers the core
+* and its interface cells only. The synthesised sequencer, running the same search as kit
+* transistors at the same corner, is to be added before the figure is held to
+* its limit.
+
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
 vrange range_source 0 {fast * vdd}

@@ -8,6 +8,11 @@ Standby current after writes, clock stopped
 .include sequencer.inc
 .model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/cosim/standby.vvp"]
 
+* The sequencer runs as RTL and draws nothing, so i_standby_ua covers the core
+* and its interface cells only. The synthesised sequencer, idle as kit
+* transistors at the same corner, is to be added before the figure is held to
+* its limit.
+
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
 vrange range_source 0 {fast * vdd}
