@@ -106,7 +106,9 @@ the test or run that now covers it.
        MISS.
      - high
      - Search time is measured to the MATCH port, and the fast evaluate window is one
-       cycle.
+       cycle. The low-range window was then cut from five cycles to three from its
+       measured strobe slack (6.8 ns at ss_cold), since the MATCH-port figure is set by
+       the window itself.
      - search bench, rows search_time_fast and strobe_slack
    * - R3
      - Standby with the sequencer as RTL leaves out the leakage of about 40 registers and

@@ -6,6 +6,10 @@ Each failure met while building the macro is kept here with its cause and its fi
 Compare stack short of its current
 ----------------------------------
 
+The figures in this note and the next come from short block decks run by hand during
+the design (an operating point of one stack, one cell and one sense, and a transient
+of each driver into 16 cells), which were not kept as benches.
+
 A single compare stack of two 0.40 um NMOS devices sank 17.5 uA at ss, -40 C, 0.9 V,
 below the 20 uA that the one-bit-miss discharge against the keeper is budgeted on.
 The stack devices were widened to 0.50 um, which gives 22.5 uA at the same corner.

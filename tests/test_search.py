@@ -222,6 +222,10 @@ class TestFailures(SearchCase):
             handle.write("time v(clk)\n0.0 1.0\nnot a waveform\n")
         self.assertFails()
 
+    def test_cut_off_file(self):
+        self.path = os.path.join(ROOT, "tests", "cases", "search_cut_off.txt")
+        self.assertIn("columns", self.assertFails())
+
     def test_fifteen_misses(self):
         time, signals = build(misses=15)
         write_waveform(self.path, time, signals)

@@ -222,6 +222,10 @@ class TestFailures(SnmCase):
             handle.write(" 1.2e+00  garbage\n")
         self.assertFails("hold")
 
+    def test_cut_off_butterfly(self):
+        self.folder = os.path.join(ROOT, "tests", "cases", "hold_cut_off")
+        self.assertIn("columns", self.assertFails("hold"))
+
     def test_wrong_column_count(self):
         write_butterfly(self.folder, "hold", linear_inverter(0.35), linear_inverter(0.35))
         voltage = sweep()
