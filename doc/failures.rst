@@ -77,3 +77,21 @@ spent 64 of 84 seconds factoring the matrix (a 12 ns run of the critical path). 
 the KLU solver (`klu` in the sign-off options) the same run factors in 0.2 seconds and
 takes 6.8 seconds in all, with the same iteration count, and the 0.9 V array run goes
 past the point where it stopped. KLU is not used for `.noise`, which no bench runs.
+
+Low-range search time set by its evaluate window
+------------------------------------------------
+
+Once the search time was measured to the MATCH port, the low range gave 9.7 to 9.8 ns
+against the 10 ns limit, because MATCH changes only at the strobe and the evaluate
+window was five cycles. The matchlines had settled long before, with at least 6.8 ns
+of strobe slack (ss_cold, 0.9 V). The window was cut to three cycles, which gives
+5.7 to 5.8 ns and 2.8 ns of slack at worst.
+
+Planted standby fault that lowered the current
+----------------------------------------------
+
+The first planted fault widened the wordline driver's output PMOS from 3 um to 30 um.
+Standby fell from 5.17 uA to 5.05 uA instead of rising, since 30 um lies outside the
+kit's 10 um device range, where its leakage no longer scales with width. The fault now
+miswires the output stage of the SLB chain, so SLB rests high, and standby at ff_hot
+rises to 1174 uA.

@@ -100,26 +100,22 @@ class TestHold(SnmCase):
         _, figures = run_snm("hold", self.folder)
         self.assertClose(figures["hold_snm_v"], 0.3 * VDD, 0.002)
 
+    def assertLobes(self, q_threshold, qb_threshold, one, zero):
+        q_to_qb, qb_to_q = step_inverter(q_threshold), step_inverter(qb_threshold)
+        voltage = sweep()
+        sides = snm.side_margins((voltage, q_to_qb(voltage)), (voltage, qb_to_q(voltage)), VDD)
+        self.assertClose(sides[0], one * VDD)
+        self.assertClose(sides[1], zero * VDD)
+        write_butterfly(self.folder, "hold", q_to_qb, qb_to_q)
+        _, figures = run_snm("hold", self.folder)
+        self.assertClose(figures["hold_snm_v"], min(one, zero) * VDD)
+
     def test_zero_side_smaller(self):
         # Lobe zero spans [LOW, 0.4] x [0.5, HIGH] and lobe one [0.4, HIGH] x [LOW, 0.5].
-        q_to_qb, qb_to_q = step_inverter(0.4), step_inverter(0.5)
-        voltage = sweep()
-        one, zero = snm.side_margins((voltage, q_to_qb(voltage)), (voltage, qb_to_q(voltage)), VDD)
-        self.assertClose(one, 0.45 * VDD)
-        self.assertClose(zero, 0.35 * VDD)
-        write_butterfly(self.folder, "hold", q_to_qb, qb_to_q)
-        _, figures = run_snm("hold", self.folder)
-        self.assertClose(figures["hold_snm_v"], 0.35 * VDD)
+        self.assertLobes(0.4, 0.5, one=0.45, zero=0.35)
 
     def test_one_side_smaller(self):
-        q_to_qb, qb_to_q = step_inverter(0.7), step_inverter(0.5)
-        voltage = sweep()
-        one, zero = snm.side_margins((voltage, q_to_qb(voltage)), (voltage, qb_to_q(voltage)), VDD)
-        self.assertClose(one, 0.25 * VDD)
-        self.assertClose(zero, 0.45 * VDD)
-        write_butterfly(self.folder, "hold", q_to_qb, qb_to_q)
-        _, figures = run_snm("hold", self.folder)
-        self.assertClose(figures["hold_snm_v"], 0.25 * VDD)
+        self.assertLobes(0.7, 0.5, one=0.25, zero=0.45)
 
     def test_smooth_curves_sampling(self):
         def transfer(voltage):
