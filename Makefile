@@ -2,26 +2,55 @@
 
 PYTHON ?= python3
 IVERILOG ?= iverilog
+YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
-COSIM := benches/cosim/tobra_tag_cosim.sv
-PROGRAMS := array search energy standby
-IMAGES := $(PROGRAMS:%=build/cosim/%.vvp)
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PROGRAM_FILE := benches/cosim/tobra_tag_program.svh
+PIN_PROGRAMS := array energy standby
+IMAGES := $(PIN_PROGRAMS:%=build/cosim/%.vvp) build/cosim/search.vvp
+SEQUENCER := build/synth/tobra_tag_ctrl.sp
 
-.PHONY: all netlists cosim unit signoff pending test demo clean
+SPICE := $(wildcard spice/*.sp)
+LAUNCH := build/sta/launch.svh
 
-all: netlists cosim
+.PHONY: all netlists synth launch cosim unit signoff pending test demo clean
+
+all: netlists synth launch cosim
 
 # GENERATED NETLISTS
 netlists:
 	$(PYTHON) tools/make_netlists.py spice
 
+# SEQUENCER ON KIT CELLS
+# The cell list is held to the sequencer's budget before any simulation.
+synth: $(SEQUENCER)
+
+build/synth/tobra_tag_ctrl.json: $(RTL) synth/synth.tcl synth/tobra_tag_cells.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp $(YOSYS) -q -c synth/synth.tcl -l build/synth/yosys.log > /dev/null
+
+$(SEQUENCER): build/synth/tobra_tag_ctrl.json tools/sequencer_netlist.py
+	$(PYTHON) tools/sequencer_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ build/synth/cells.md
+
+# LAUNCH DELAYS
+# Static timing of the mapped sequencer into the core's measured port loads,
+# for the search bench, which keeps the RTL.
+launch: $(LAUNCH)
+
+$(LAUNCH): build/synth/tobra_tag_ctrl.json synth/launch.tcl synth/port_loads.sp tools/launch_delays.py $(SPICE)
+	$(PYTHON) tools/launch_delays.py build/sta
+
 # CO-SIMULATION IMAGES
 cosim: $(IMAGES)
 
-build/cosim/%.vvp: $(RTL) $(COSIM)
+build/cosim/%.vvp: benches/cosim/tobra_tag_pins.sv $(PROGRAM_FILE)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -DPROGRAM_$(shell echo $* | tr a-z A-Z) -o $@ $(RTL) $(COSIM)
+	$(IVERILOG) -g2012 -I benches/cosim -DPROGRAM_$(shell echo $* | tr a-z A-Z) -o $@ $<
+
+build/cosim/search.vvp: benches/cosim/tobra_tag_rtl.sv $(PROGRAM_FILE) $(RTL) $(LAUNCH)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -I benches/cosim -I build/sta -DPROGRAM_SEARCH -o $@ $(RTL) $<
 
 # TESTS
 unit:
@@ -37,7 +66,7 @@ pending:
 
 test: all unit signoff pending
 
-demo: cosim
+demo: all
 	signoff sim signoff/tobra_tag.toml array --corner tt
 
 clean:

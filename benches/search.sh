@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
-setup_ns=0.19   # sg13g2_dfrbp_1 setup at the slow corner, 18.6 ps slews
+timing=$root/build/sta
 
 simulate() {
     local name=$1
@@ -39,6 +39,7 @@ ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
     echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     echo ".include $root/spice/cam_critical.sp"
     echo ".include $root/benches/sequencer.inc"
+    echo ".include $timing/stages.inc"
     sed "s|\$ROOT|$root|g" benches/search.sp
     echo ".end"
 } > "$run/search.sp"
@@ -47,4 +48,9 @@ simulate search
 errors=$(awk '$1 == "errors" && $2 == "=" {print $3}' "$run/search.log" | tail -n 1)
 [ -n "$errors" ] || { echo "search: no error count in the log" >&2; exit 1; }
 printf 'errors = %.0f\n' "$errors"
+
+# MATCH latch setup from static timing, scaled below 1.0 V as the launches are
+setup_ns=$(awk '$1 == "setup_ns" && $2 == "=" {print $3}' "$timing/capture.txt")
+[ -n "$setup_ns" ] || { echo "search: no capture setup in $timing/capture.txt" >&2; exit 1; }
+setup_ns=$(awk -v setup="$setup_ns" -v vdd="$SIGNOFF_VDD" 'BEGIN {print (vdd < 1.0 ? 1.5 : 1.0) * setup}')
 python3 measure/search.py "$run/search_wave.txt" --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns"

@@ -1,5 +1,5 @@
 * Body of the critical-path search deck
-.param fast={range_fast < 0 ? (vdd > 1.0 ? 1 : 0) : range_fast}
+.include $ROOT/benches/range.inc
 .param tstop={fast > 0.5 ? 560n : 700n}
 .model tobra_tag_seq d_cosim simulation="ivlng" delay=250p sim_args=["./search.vvp"]
 
@@ -10,10 +10,8 @@ rrange range_source range_pin 1k
 vslow slow_ctl 0 {vdd < 1.0 ? vdd : 0}
 
 * CORE
-xcore wl_in0 wl_in1 wl_in2 wl_in3 wl_in4 wl_in5 wl_in6 wl_in7 wl_in8 wl_in9 wl_in10 wl_in11 wl_in12 wl_in13 wl_in14 wl_in15
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15
-+ pre_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we ast
+xcore row_low0 row_low1 row_low2 row_low3 row_high0 row_high1 row_high2 row_high3 wl_en
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sl_en pre_n we ast
 + miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 miss8 miss9 miss10 miss11 miss12 miss13 miss14 miss15
 + vdd 0 cam_critical
 

@@ -1,4 +1,4 @@
-// Latch-based clock gate for the key and match registers.
+// Latch-based clock gate for the register banks of the sequencer.
 
 module tobra_tag_clock_gate (
   input  logic clk,

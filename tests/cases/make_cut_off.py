@@ -18,6 +18,15 @@ def search_case():
     (HERE / "search_cut_off.txt").write_text(text)
 
 
+def pulses_case():
+    names = ["time", "v(xmacro.wl_en)", "v(xmacro.sl_en)"]
+    names += [f"v(xmacro.xcore.wl{entry})" for entry in range(16)]
+    names += [f"v(xmacro.xcore.{kind}{bit})" for kind in ("sl", "slb") for bit in range(16)]
+    rows = [" ".join([f"{step * 0.25e-9:.10e}"] + ["0.0000000000e+00"] * (len(names) - 1)) for step in range(6)]
+    text = " ".join(names) + "\n" + "\n".join(rows) + "\n" + rows[-1][:90] + "\n"
+    (HERE / "pulses_cut_off.txt").write_text(text)
+
+
 def hold_case():
     sweep = np.linspace(0, VDD, 46)
     response = np.interp(sweep, [0, VDD / 3, 2 * VDD / 3, VDD], [VDD, VDD, 0, 0])
@@ -30,4 +39,5 @@ def hold_case():
 
 if __name__ == "__main__":
     search_case()
+    pulses_case()
     hold_case()

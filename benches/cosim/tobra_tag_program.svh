@@ -1,0 +1,212 @@
+// Test programs of the co-simulation tops, included inside their modules.
+//
+// The including module declares clock (the nominal clock), ready_seen,
+// valid_seen and match_seen (what the macro shows at a rising edge of clock),
+// the request registers req_next, write_next, addr_next and data_next, the probes step,
+// done and errors, and the integer parameter FullRows, whose set bits mark
+// the entries that hold a real cell in every bit.
+
+  localparam int          MaxWait = 16;       // cycles to take a request or see valid
+  localparam logic [15:0] Key     = 16'h0F0F;
+
+  typedef enum {ProgramNone, ProgramArray, ProgramSearch, ProgramEnergy, ProgramStandby} program_t;
+
+`ifdef PROGRAM_ARRAY
+  localparam program_t Program = ProgramArray;
+`elsif PROGRAM_SEARCH
+  localparam program_t Program = ProgramSearch;
+`elsif PROGRAM_ENERGY
+  localparam program_t Program = ProgramEnergy;
+`elsif PROGRAM_STANDBY
+  localparam program_t Program = ProgramStandby;
+`else
+  localparam program_t Program = ProgramNone;
+`endif
+
+  // ARRAY MODEL
+  logic [15:0] stored [16];
+
+  function automatic logic [15:0] expected_match(logic [15:0] search_key);
+    logic [15:0] result;
+    for (int e = 0; e < 16; e++)
+      result[e] = stored[e] == search_key;
+    return result;
+  endfunction
+
+  function automatic logic [1:0] search_code(logic [15:0] search_key);
+    if (stored[15] == search_key) return 2'd1;
+    if ($countones(stored[15] ^ search_key) == 1) return 2'd2;
+    return 2'd0;
+  endfunction
+
+  // ERROR COUNT
+  task automatic add_errors(input int count);
+    int total;
+    total  = int'(errors) + count;
+    errors = (total > 255) ? 8'd255 : 8'(total);
+  endtask
+
+  task automatic check_match(input logic [15:0] expected);
+    int wrong;
+    wrong = 0;
+    for (int e = 0; e < 16; e++)
+      if (FullRows[e] && ($isunknown(match_seen[e]) || match_seen[e] !== expected[e])) wrong++;
+    add_errors(wrong);
+  endtask
+
+  // SCOREBOARD
+  // A search waits here from the edge that takes it to its valid, oldest
+  // first. The scoreboard moves head with a nonblocking assignment, so the
+  // driver sees a finished search one edge after valid, at the end of the
+  // cycle after valid.
+  localparam int Depth = 4;
+
+  logic [15:0] pending_match [Depth];
+  int          pending_cycle [Depth];
+  int          head, tail;
+  int          cycle;
+
+  initial begin
+    head  = 0;
+    tail  = 0;
+    cycle = 0;
+  end
+
+  always @(posedge clock) begin
+    cycle <= cycle + 1;
+    if (head != tail) begin
+      if (valid_seen === 1'b1) begin
+        check_match(pending_match[head % Depth]);
+        head <= head + 1;
+      end else if (cycle - pending_cycle[head % Depth] >= MaxWait) begin
+        add_errors(1);
+        head <= head + 1;
+      end
+    end
+  end
+
+  // OPERATIONS
+  // Requests change right after a rising edge with nonblocking assignments,
+  // and ready is read before the edge updates it. The next request is raised
+  // at the edge that takes the current one, so operations follow back to
+  // back. The including module delays the requests to the pins and holds
+  // addr and data until the data register has closed. A marked search holds the driver until its window closes,
+  // which leaves one cycle with step at zero before the next window.
+  task automatic issue(input logic write_op, input int entry,
+                       input logic [15:0] word, input logic [1:0] code);
+    logic taken;
+    int   target;
+    req_next   <= 1'b1;
+    write_next <= write_op;
+    addr_next  <= 4'(entry);
+    data_next  <= word;
+    taken = 1'b0;
+    for (int n = 0; n < MaxWait && !taken; n++) begin
+      @(posedge clock);
+      taken = (ready_seen === 1'b1);
+    end
+    req_next <= 1'b0;
+
+    if (!taken) begin
+      add_errors(1);
+    end else if (write_op) begin
+      stored[entry] = word;
+    end else begin
+      pending_match[tail % Depth] = expected_match(word);
+      pending_cycle[tail % Depth] = cycle;
+      tail++;
+    end
+
+    if (taken && code != 2'd0) begin
+      step <= code;
+      target = tail;
+      for (int n = 0; n < 2 * MaxWait && head != target; n++) @(posedge clock);
+      step <= 2'd0;
+    end
+  endtask
+
+  task automatic write_entry(input int entry, input logic [15:0] word);
+    issue(1'b1, entry, word, 2'd0);
+  endtask
+
+  task automatic search_as(input logic [15:0] search_key, input logic [1:0] code);
+    issue(1'b0, 0, search_key, code);
+  endtask
+
+  task automatic drain();
+    for (int n = 0; n < 2 * MaxWait && head != tail; n++) @(posedge clock);
+  endtask
+
+  // A marked search starts only after every earlier valid, so that the only
+  // valid in its window is its own.
+  task automatic search(input logic [15:0] search_key);
+    logic [1:0] code;
+    code = search_code(search_key);
+    if (code != 2'd0) drain();
+    search_as(search_key, code);
+  endtask
+
+  // PROGRAMS
+  // Only entries with a real cell in every bit are written and compared. The
+  // others hold lumped loads but for bit 0, whose state would not tell a
+  // wrong match from a right one.
+  task automatic write_checkerboard(input logic inverse);
+    for (int e = 0; e < 16; e++)
+      if (FullRows[e]) write_entry(e, (e[0] ^ inverse) ? 16'h5555 : 16'hAAAA);
+  endtask
+
+  task automatic run_array();
+    write_checkerboard(1'b0);
+    search(16'h5555);
+    search(16'hAAAA);
+    write_checkerboard(1'b1);
+    search(16'h5555);
+    search(16'hAAAA);
+    write_entry(15, Key);
+    search(Key);
+    for (int k = 0; k < 16; k++) search(Key ^ (16'(1) << k));
+    write_entry(0, Key);
+    search(Key);
+  endtask
+
+  // The measured search follows the second one back to back, so its window
+  // opens with the precharge that restores the matchlines of that search.
+  task automatic run_energy();
+    for (int e = 0; e < 16; e++) write_entry(e, Key ^ (16'(1) << e));
+    search_as(Key, 2'd0);
+    search_as(Key, 2'd0);
+    search_as(Key, 2'd3);
+  endtask
+
+  task automatic run_standby();
+    write_checkerboard(1'b0);
+    search(16'h5555);
+    drain();
+    clock_run = 1'b0;
+    @(negedge clock);
+  endtask
+
+  // PROGRAM FLOW
+  initial begin
+    req_next   = 1'b0;
+    write_next = 1'b0;
+    addr_next  = '0;
+    data_next  = '0;
+    step       = 2'd0;
+    done       = 1'b0;
+    errors     = '0;
+    for (int e = 0; e < 16; e++) stored[e] = '0;
+
+    @(posedge rst_n);
+    @(posedge clock);
+
+    case (Program)
+      ProgramArray, ProgramSearch: run_array();
+      ProgramEnergy:               run_energy();
+      ProgramStandby:              run_standby();
+      default:                     add_errors(255);
+    endcase
+
+    drain();
+    done = 1'b1;
+  end

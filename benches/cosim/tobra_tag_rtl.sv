@@ -1,0 +1,148 @@
+`timescale 1ns/1ps
+
+// Bench master around the sequencer RTL, for the critical-path decks that run the core alone.
+
+module tobra_tag_rtl (
+  input  wire  [15:0] miss,
+  input  wire         range_fast,
+  input  wire         slow,          // high below 1.0 V supply
+
+  output logic [3:0]  row_low,
+  output logic [3:0]  row_high,
+  output logic        wl_en,
+  output logic [15:0] d,
+  output logic        sl_en,
+  output logic        pre_n,
+  output logic        we,
+  output logic        ast,
+  output logic        match15,
+  output logic        valid,
+
+  output logic        clk,
+  output logic [1:0]  step,
+  output logic        done,
+  output logic [7:0]  errors
+);
+
+  // BENCH CONSTANTS
+  // The launch delays come from static timing of the mapped sequencer at
+  // the slow library corner, each output loaded by the core inputs it
+  // drives (build/sta/launch.svh). The library has no corner below 1.08 V,
+  // so they are scaled by SlowFactor in the low range.
+  `include "launch.svh"
+
+  localparam real SlowFactor   = 1.5;
+  localparam real HalfPeriod   = 1.0;
+  localparam real CosimDelay   = 0.25;    // delay=250p on the decks' d_cosim model line
+  localparam real DataDelay    = 1.5;
+  localparam logic [15:0] FullRows = 16'hC003;   // entries 15, 14, 1 and 0
+
+  // SEQUENCER
+  logic        clock, clock_run, rst_n;
+  logic        req_next, write_next;
+  logic [3:0]  addr_next, addr;
+  logic [15:0] data_next, data;
+  logic [3:0]  row_low_int, row_high_int;
+  logic [15:0] d_int, match_int;
+  logic        wl_en_int, sl_en_int, pre_n_int, we_int, ast_int, valid_int, ready_int;
+  logic        ready_seen, valid_seen;
+  logic [15:0] match_seen;
+
+  assign ready_seen = ready_int;
+  assign valid_seen = valid_int;
+  assign match_seen = match_int;
+
+  tobra_tag_ctrl sequencer (
+    .clk        (clock),
+    .rst_n      (rst_n),
+    .range_fast (range_fast),
+    .req        (req_next),
+    .write      (write_next),
+    .addr       (addr),
+    .data       (data),
+    .ready      (ready_int),
+    .match      (match_int),
+    .valid      (valid_int),
+    .row_low    (row_low_int),
+    .row_high   (row_high_int),
+    .wl_en      (wl_en_int),
+    .d          (d_int),
+    .sl_en      (sl_en_int),
+    .pre_n      (pre_n_int),
+    .we         (we_int),
+    .ast        (ast_int),
+    .miss       (miss)
+  );
+
+  `include "tobra_tag_program.svh"
+
+  // DATA HOLD
+  // The data register samples addr and data at the falling edge after the
+  // edge that takes the request.
+  initial begin
+    addr = '0;
+    data = '0;
+  end
+
+  always @(addr_next) addr <= #(DataDelay) addr_next;
+  always @(data_next) data <= #(DataDelay) data_next;
+
+  // CLOCK TO OUTPUT
+  // d_cosim adds its delay parameter to every output but passes miss on
+  // time, so outputs leave here CosimDelay early and reach the core one
+  // launch delay after the edge. Keep CosimDelay above the largest time step
+  // near an edge. Below it d_cosim cuts steps back to outputs it has only
+  // just found, and a failed cut step leaves SPICE behind Icarus. The step,
+  // done and errors probes change on clock and reach SPICE CosimDelay late.
+  // Nonblocking assignments with an intra-assignment delay act as transport
+  // delays.
+  real scale;
+
+  assign scale = slow ? SlowFactor : 1.0;
+
+  initial begin
+    row_low  = '0;
+    row_high = '0;
+    wl_en    = 1'b0;
+    d        = '0;
+    sl_en    = 1'b0;
+    pre_n    = 1'b0;
+    we       = 1'b0;
+    ast      = 1'b0;
+    match15  = 1'b0;
+    valid    = 1'b0;
+  end
+
+  always @(row_low_int)  row_low  <= #(scale * LaunchRow - CosimDelay)   row_low_int;
+  always @(row_high_int) row_high <= #(scale * LaunchRow - CosimDelay)   row_high_int;
+  always @(wl_en_int)    wl_en    <= #(scale * LaunchWlEn - CosimDelay)  wl_en_int;
+  always @(d_int)        d        <= #(scale * LaunchData - CosimDelay)  d_int;
+  always @(sl_en_int)    sl_en    <= #(scale * LaunchSlEn - CosimDelay)  sl_en_int;
+  always @(pre_n_int)    pre_n    <= #(scale * LaunchPreN - CosimDelay)  pre_n_int;
+  always @(we_int)       we       <= #(scale * LaunchWe - CosimDelay)    we_int;
+  always @(ast_int)      ast      <= #(scale * LaunchAst - CosimDelay)   ast_int;
+  always @(match_int)    match15  <= #(scale * LaunchMatch - CosimDelay) match_int[15];
+  always @(valid_int)    valid    <= #(scale * LaunchValid - CosimDelay) valid_int;
+
+  // CLOCK AND RESET
+  // Rising edges of clock fall on odd nanoseconds and reset ends at 4 ns.
+  // The clk probe leads clock by CosimDelay, so it reaches SPICE on the edge.
+  // Both stop low once clock_run falls, at the end of a full cycle.
+  initial begin
+    clock     = 1'b0;
+    clk       = 1'b0;
+    clock_run = 1'b1;
+    while (clock_run) begin
+      #(HalfPeriod - CosimDelay) clk = 1'b1;
+      #(CosimDelay)              clock = 1'b1;
+      #(HalfPeriod - CosimDelay) clk = 1'b0;
+      #(CosimDelay)              clock = 1'b0;
+    end
+  end
+
+  initial begin
+    rst_n = 1'b0;
+    #(4 * HalfPeriod) rst_n = 1'b1;
+  end
+
+endmodule

@@ -1,0 +1,77 @@
+# Static timing of the mapped sequencer at the slow library corner: sta -no_splash -exit synth/launch.tcl
+set stdcell $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set library sg13g2_stdcell_slow_1p08V_125C
+read_liberty $stdcell/lib/$library.lib
+read_verilog build/synth/tobra_tag_ctrl.v
+link_design tobra_tag_ctrl
+
+set period 2.0
+create_clock -name clk -period $period [get_ports clk]
+set_propagated_clock [all_clocks]
+
+# INTERFACE
+# Requests come half a nanosecond after an edge, addr and data half a
+# nanosecond before the edge that takes them.
+set_input_delay 0.5 -clock clk [get_ports {req write range_fast}]
+set_input_delay -0.5 -clock clk [get_ports {addr* data*}]
+set_output_delay 0 -clock clk [all_outputs]
+
+# LOADS
+# Core ports carry what the port probe measured on the core, and the macro
+# outputs the input of the bench's kit buffer.
+source build/sta/loads.tcl
+set buffer_pin [get_lib_pins $library/sg13g2_buf_1/A]
+set_load [get_property $buffer_pin capacitance] [get_ports {match* valid ready}]
+
+# An output driven by a kit buffer is given at the buffer's input, because
+# the bench drives the core through that same buffer. Any other output is
+# given at the pin, and the bench drives it through a sg13g2_buf_1.
+proc launch {name ports} {
+  global period
+  set worst 0.0
+  set stage sg13g2_buf_1
+  foreach port [get_ports $ports] {
+    foreach path [find_timing_paths -to $port -path_delay max] {
+      set points [get_property $path points]
+      set time [get_property [lindex $points end] arrival]
+      set pin [get_property [lindex $points end-1] pin]
+      set cell [get_property [get_cells -of_objects $pin] ref_name]
+      if {[string match sg13g2_buf_* $cell]} {
+        set time [get_property [lindex $points end-2] arrival]
+      } else {
+        set cell sg13g2_buf_1
+      }
+      if {$time > $worst} {
+        set worst $time
+        set stage $cell
+      }
+    }
+  }
+  puts [format "launch_%s = %.4f" $name $worst]
+  puts [format "stage_%s = %s" $name $stage]
+}
+
+# LAUNCH
+foreach {name ports} {row {row_low* row_high*} wl_en wl_en data {d[*]} sl_en sl_en pre_n pre_n we we ast ast valid valid} {
+  launch $name $ports
+}
+
+# MATCH
+# miss is made to arrive while the MATCH latch is open, which gives its
+# delay through the latch. Then it is made to arrive past the closing edge,
+# and the slack tells how late it may come.
+set open_time [expr {0.75 * $period}]
+set_input_delay $open_time -clock clk [get_ports miss*]
+set worst 0.0
+foreach path [find_timing_paths -to [get_ports match*] -path_delay max -group_path_count 16] {
+  set worst [expr {max($worst, $period - [get_property $path slack])}]
+}
+puts [format "launch_match = %.4f" [expr {$worst - $open_time}]]
+
+set late_time [expr {1.25 * $period}]
+set_input_delay $late_time -clock clk [get_ports miss*]
+set latest $late_time
+foreach path [find_timing_paths -from [get_ports miss*] -path_delay max -group_path_count 16] {
+  set latest [expr {min($latest, $late_time + [get_property $path slack])}]
+}
+puts [format "capture_setup = %.4f" [expr {$period - $latest}]]
