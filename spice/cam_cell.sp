@@ -19,12 +19,4 @@ xmsl_q   n_q SLB VSS  VSS sg13_lv_nmos w=0.50u l=0.13u
 xmml_qb  ML  QB  n_qb VSS sg13_lv_nmos w=0.50u l=0.13u
 xmsl_qb  n_qb SL VSS  VSS sg13_lv_nmos w=0.50u l=0.13u
 
-* WIRE LOADS
-* Cell pitch 5.0 um along the entry and 3.0 um along the column, 0.2 fF/um.
-cw_wl  WL  VSS 1.0f
-cw_ml  ML  VSS 1.0f
-cw_bl  BL  VSS 0.6f
-cw_blb BLB VSS 0.6f
-cw_sl  SL  VSS 0.6f
-cw_slb SLB VSS 0.6f
 .ends cam_cell
