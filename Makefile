@@ -3,6 +3,8 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 YOSYS ?= yosys
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -10,13 +12,15 @@ PROGRAM_FILE := benches/cosim/tobra_tag_program.svh
 PIN_PROGRAMS := array energy standby
 IMAGES := $(PIN_PROGRAMS:%=build/cosim/%.vvp) build/cosim/search.vvp
 SEQUENCER := build/synth/tobra_tag_ctrl.sp
+LAYOUTS := build/layout/cam_cell.gds build/layout/cam_array.gds
+PICTURES := doc/cam_cell.png doc/cam_array.png
 
 SPICE := $(wildcard spice/*.sp)
 LAUNCH := build/sta/launch.svh
 
-.PHONY: all netlists synth launch cosim unit signoff pending test demo clean
+.PHONY: all netlists synth launch cosim layout layout-pictures unit signoff pending test demo clean
 
-all: netlists synth launch cosim
+all: netlists synth launch cosim layout
 
 # GENERATED NETLISTS
 netlists:
@@ -51,6 +55,26 @@ build/cosim/%.vvp: benches/cosim/tobra_tag_pins.sv $(PROGRAM_FILE)
 build/cosim/search.vvp: benches/cosim/tobra_tag_rtl.sv $(PROGRAM_FILE) $(RTL) $(LAUNCH)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -I benches/cosim -I build/sta -DPROGRAM_SEARCH -o $@ $(RTL) $<
+
+# LAYOUT
+# Magic is fed /dev/null so that a script error ends the run instead of
+# leaving it at its prompt, and the GDS, written last, shows that it finished.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@" >&2; exit 1; }
+
+build/layout/cam_array.gds: build/layout/cam_cell.gds
+
+layout-pictures: $(PICTURES)
+
+doc/cam_cell.png: WIDTH = 500
+doc/cam_array.png: WIDTH = 720
+doc/%.png: build/layout/%.gds tools/render_layout.py
+	$(PYTHON) tools/render_layout.py $< $@ --width $(WIDTH)
 
 # TESTS
 unit:
