@@ -8,8 +8,8 @@ module tobra_tag_ctrl (
   // MACRO INTERFACE
   input  logic        req,
   input  logic        write,
-  input  logic [3:0]  addr,          // sampled at the falling edge after the take
-  input  logic [15:0] data,          // write word or search key, sampled as addr
+  input  logic [3:0]  addr,          // held from the take until the next rising edge
+  input  logic [15:0] data,          // write word or search key, held as addr
   output logic        ready,
   output logic [15:0] match,
   output logic        valid,
@@ -26,121 +26,70 @@ module tobra_tag_ctrl (
   input  logic [15:0] miss
 );
 
-  // CYCLE COUNTS
-  localparam int FastPrecharge = 1;
-  localparam int LowPrecharge  = 2;
-  localparam int FastEvaluate  = 1;
-  localparam int LowEvaluate   = 3;   // shortened from 5, the least low-range strobe slack was 6.8 ns
-  localparam int LineCycles    = 2;
-
-  typedef enum logic [2:0] {
-    Idle,
-    Precharge,
-    Gap,
-    Evaluate,
-    WriteData,
-    WriteLine,
-    WriteRelease
-  } phase_t;
-
-  phase_t      phase, phase_next;
-  logic [1:0]  count, count_next;     // cycles left in the phase, minus one
+  // PHASES
+  // Cycles of each phase, fast range and low range:
+  //   search  precharge 1 and 2, gap 1 and 1, evaluate 1 and 3
+  //   write   data 1, wordline 2, release 1, in both ranges
+  // The core controls are the state itself. Besides them a search in
+  // precharge sets precharging, the second cycle of a two-cycle stretch
+  // (precharge, wordline) and the middle cycle of a three-cycle evaluation
+  // set second, and the write release sets releasing. Each next state is a
+  // gate or two from the flops, so the sequencer keeps its 2 ns cycle at
+  // ss, -40 C, 0.9 V, where kit cells run 1.9 times slower than in the slow
+  // library.
+  logic        precharging, second, releasing;
+  logic        pre_n_q, sl_en_q, wl_en_q, we_q, ast_q, strobe;
   logic        range_fast_q;
-  logic        taken, take_search, take_write, strobe, active;
-  logic        wl_en_q, sl_en_q, pre_n_q, we_q, ast_q;
-  logic        control_clk, load_clk, match_clk;
+  logic        idle, taken, take_search, take_write;
+  logic        load_clk, match_clk;
   logic [3:0]  address;
 
+  assign idle        = ~(precharging | pre_n_q | we_q);
+  assign ready       = idle | releasing | strobe;
   assign taken       = ready & req;
   assign take_search = taken & ~write;
   assign take_write  = taken & write;
-  assign strobe      = (phase == Evaluate) && (count == '0);
-  assign active      = (phase != Idle) || valid || req;
-
-  // NEXT PHASE
-  // A request is only taken while ready is high, which is in Idle and in the
-  // last cycle of an operation, so the next operation follows with no gap.
-  // The precharge count of a new search uses the pin itself because
-  // range_fast_q loads it at that same edge.
-  always_comb begin
-    phase_next = phase;
-    count_next = (count == '0) ? '0 : count - 2'd1;
-
-    case (phase)
-      Idle: ;
-      Precharge:
-        if (count == '0) phase_next = Gap;
-      Gap: begin
-        phase_next = Evaluate;
-        count_next = range_fast_q ? 2'(FastEvaluate - 1) : 2'(LowEvaluate - 1);
-      end
-      Evaluate:
-        if (count == '0) phase_next = Idle;
-      WriteData: begin
-        phase_next = WriteLine;
-        count_next = 2'(LineCycles - 1);
-      end
-      WriteLine:
-        if (count == '0) phase_next = WriteRelease;
-      WriteRelease:
-        phase_next = Idle;
-      default: phase_next = Idle;
-    endcase
-
-    if (take_write) begin
-      phase_next = WriteData;
-      count_next = '0;
-    end else if (take_search) begin
-      phase_next = Precharge;
-      count_next = range_fast ? 2'(FastPrecharge - 1) : 2'(LowPrecharge - 1);
-    end
-  end
 
   // SEQUENCE AND CORE CONTROLS
-  // These flops hold still between operations, so their clock stops once
-  // the macro is idle and valid has fallen. Every core control comes
-  // straight from a flop so that the matchlines and wordlines never see a
-  // decode glitch.
-  tobra_tag_clock_gate control_gate (
-    .clk       (clk),
-    .enable    (active),
-    .gated_clk (control_clk)
-  );
-
-  always_ff @(posedge control_clk or negedge rst_n) begin
+  // Every core control comes straight from a flop so that the matchlines and
+  // wordlines never see a decode glitch. A request is taken while ready is
+  // high, in idle, in the release and in the last evaluate cycle, so the
+  // next operation follows with no gap. These flops run on clk itself. A
+  // clock gate on them stopped them between operations, but its delay left
+  // the next edge's enable too late at ss, -40 C, 0.9 V, and a request was
+  // lost.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        <= Idle;
-      count        <= '0;
-      range_fast_q <= 1'b0;
-      ready        <= 1'b1;
-      valid        <= 1'b0;
+      precharging  <= 1'b0;
+      second       <= 1'b0;
+      releasing    <= 1'b0;
       pre_n_q      <= 1'b0;
-      wl_en_q      <= 1'b0;
+      sl_en_q      <= 1'b0;
+      strobe       <= 1'b0;
+      valid        <= 1'b0;
       we_q         <= 1'b0;
+      wl_en_q      <= 1'b0;
       ast_q        <= 1'b0;
+      range_fast_q <= 1'b0;
     end else begin
-      phase <= phase_next;
-      count <= count_next;
       if (taken) range_fast_q <= range_fast;
 
-      ready   <= (phase_next == Idle) || (phase_next == WriteRelease)
-                 || (phase_next == Evaluate && count_next == '0);
-      valid   <= strobe;
-      pre_n_q <= (phase_next == Gap) || (phase_next == Evaluate);
-      wl_en_q <= (phase_next == WriteLine);
-      we_q    <= (phase_next == WriteData) || (phase_next == WriteLine)
-                 || (phase_next == WriteRelease);
-      ast_q   <= ~range_fast_q && ((phase_next == WriteLine && count_next == '0)
-                                   || phase_next == WriteRelease);
-    end
-  end
+      // search
+      precharging <= take_search | (precharging & ~range_fast_q & ~second);
+      pre_n_q     <= (precharging & (range_fast_q | second)) | (pre_n_q & ~strobe);
+      sl_en_q     <= (pre_n_q & ~sl_en_q) | (sl_en_q & ~strobe);
+      strobe      <= (pre_n_q & ~sl_en_q & range_fast_q) | (sl_en_q & second);
+      valid       <= strobe;
 
-  // The searchlines open the one-cycle evaluate window of the fast range, so
-  // their enable flop takes clk ahead of the clock gate, whose delay would
-  // come off that window.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) sl_en_q <= 1'b0;
-    else        sl_en_q <= (phase_next == Evaluate);
+      // write
+      we_q        <= take_write | (we_q & ~releasing);
+      wl_en_q     <= (we_q & ~wl_en_q & ~releasing) | (wl_en_q & ~second);
+      ast_q       <= wl_en_q & ~range_fast_q;
+      releasing   <= wl_en_q & second;
+
+      second      <= ~second & ((precharging & ~range_fast_q)
+                                | (sl_en_q & ~strobe & ~range_fast_q) | wl_en_q);
+    end
   end
 
   // ENABLE BUFFERS
@@ -154,7 +103,8 @@ module tobra_tag_ctrl (
 
   // DATA AND ADDRESS REGISTER
   // Latches open in the high phase after the edge that takes a request, so
-  // addr and data must hold until that phase ends. The searchlines of a
+  // addr and data must hold until that phase has ended, through the gate's
+  // delay, which reaches 0.8 ns at ss, -40 C, 0.9 V. The searchlines of a
   // search taken at the strobe edge may pulse as the key changes under a
   // falling sl_en, which lands in the next precharge.
   tobra_tag_clock_gate load_gate (
@@ -176,11 +126,12 @@ module tobra_tag_ctrl (
   // MATCH REGISTER
   // Open in the low phase before the strobe edge, so MATCH follows miss
   // during the last half cycle of evaluation and holds from the strobe on.
-  tobra_tag_clock_gate match_gate (
-    .clk       (~clk),
-    .enable    (strobe),
-    .gated_clk (match_clk)
-  );
+  // strobe comes from a flop and moves only in the high phase, so a plain
+  // gate serves. A late strobe shortens the open time but cannot cut a
+  // pulse in two, which a clock gate's latch would have done by missing it.
+  // The buffer lets the gate open all 16 latches within the half cycle at
+  // ss, -40 C, 0.9 V, where a bare gate reached only 0.6 V in it.
+  tobra_tag_buffer #(.Drive(4)) match_buffer (.a(~clk & strobe), .y(match_clk));
 
   for (genvar entry = 0; entry < 16; entry++) begin : match_bit
     tobra_tag_reset_latch match_latch (

@@ -12,7 +12,9 @@ read_liberty -lib $liberty
 read_slang rtl/tobra_tag_ctrl.sv synth/tobra_tag_cells.sv --top tobra_tag_ctrl
 
 # MAP
-synth -top tobra_tag_ctrl -flatten
+# The phase keeps its binary encoding. One-hot recoding would add flops,
+# which cost the idle leakage that the sequencer is budgeted on.
+synth -top tobra_tag_ctrl -flatten -nofsm
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO

@@ -22,13 +22,13 @@ module tobra_tag_pins (
   // BENCH CONSTANTS
   // Every output leaves here CosimDelay early, because d_cosim adds its delay
   // parameter to each of them. REQ and WRITE then change RequestDelay after
-  // a rising edge, and ADDR and DATA DataDelay after it, since the data
-  // register samples them at the falling edge after the edge that takes
-  // the request.
+  // a rising edge, and ADDR and DATA DataDelay after it, at the next rising
+  // edge, since the data register is open in the high phase after the edge
+  // that takes the request and closes up to 0.8 ns after the falling edge.
   localparam real HalfPeriod   = 1.0;
   localparam real CosimDelay   = 0.25;    // delay=250p on the decks' d_cosim model line
   localparam real RequestDelay = 0.5;
-  localparam real DataDelay    = 1.5;
+  localparam real DataDelay    = 2.0;
   localparam logic [15:0] FullRows = 16'hFFFF;
 
   logic        clock, clock_run;

@@ -34,7 +34,7 @@ module tobra_tag_rtl (
   localparam real SlowFactor   = 1.5;
   localparam real HalfPeriod   = 1.0;
   localparam real CosimDelay   = 0.25;    // delay=250p on the decks' d_cosim model line
-  localparam real DataDelay    = 1.5;
+  localparam real DataDelay    = 2.0;
   localparam logic [15:0] FullRows = 16'hC003;   // entries 15, 14, 1 and 0
 
   // SEQUENCER
@@ -77,8 +77,8 @@ module tobra_tag_rtl (
   `include "tobra_tag_program.svh"
 
   // DATA HOLD
-  // The data register samples addr and data at the falling edge after the
-  // edge that takes the request.
+  // The data register is open in the high phase after the edge that takes
+  // the request, so addr and data change only at the next rising edge.
   initial begin
     addr = '0;
     data = '0;
