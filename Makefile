@@ -8,7 +8,7 @@ COSIM := benches/cosim/tobra_tag_cosim.sv
 PROGRAMS := array search energy standby
 IMAGES := $(PROGRAMS:%=build/cosim/%.vvp)
 
-.PHONY: all netlists cosim unit signoff pending test demo clean
+.PHONY: all netlists cosim unit signoff pending test demo sweep-boost clean
 
 all: netlists cosim
 
@@ -39,6 +39,11 @@ test: all unit signoff pending
 
 demo: cosim
 	signoff sim signoff/tobra_tag.toml array --corner tt
+
+# RECORDED SWEEPS
+# About 1,300 margin samples, two at a time, so roughly an hour.
+sweep-boost:
+	$(PYTHON) tools/sweep_boost.py run
 
 clean:
 	rm -rf build

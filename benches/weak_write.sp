@@ -3,7 +3,8 @@
 .param range_fast=-1
 .param boost={range_fast == 1 ? 0 : (range_fast == 0 ? 1 : (vdd > 1.0 ? 0 : 1))}
 .param ast_cycles=1   $ WL rise to AST rise, 0 or 1
-.param t_cycle=2n t_start=1n t_edge=50p
+.param t_cycle=2n t_start=1n t_data=0.2n t_launch=0.4n t_edge=50p
+.param t_ast={t_start+(1+ast_cycles)*t_cycle+t_launch}
 .csparam t_cycle_cs={t_cycle}
 .csparam t_start_cs={t_start}
 .csparam ast_cycles_cs={ast_cycles}
@@ -21,14 +22,29 @@
 
 vdd vdd 0 {vdd}
 
-* INPUTS
-* Each write is data for one cycle, WL for two, release for one with AST
-* still high, then AST low. The first writes 0, the second writes 1 back.
-vd   d_in   0 pwl(0 0 {t_start+5*t_cycle} 0 {t_start+5*t_cycle+t_edge} {vdd})
-vwe  we_in  0 pulse(0 {vdd} {t_start} {t_edge} {t_edge} {4*t_cycle-t_edge} {5*t_cycle})
-vwl  wl_in  0 pulse(0 {vdd} {t_start+t_cycle} {t_edge} {t_edge} {2*t_cycle-t_edge} {5*t_cycle})
-vast ast_in 0 pulse(0 {boost*vdd} {t_start+(1+ast_cycles)*t_cycle} {t_edge} {t_edge}
-+ {(3-ast_cycles)*t_cycle-t_edge} {5*t_cycle})
+* SEQUENCE
+* Two writes taken back to back at T0 = t_start and T4, the first writing 0
+* and the second 1 back, in the sequencer's order. D moves a data delay after
+* its edge and is never gated. WE rises one launch delay after T0 and stays
+* high into the second write. WL rises one cycle after the write is taken
+* and stays two cycles, and AST rises ast_cycles after WL and falls one cycle
+* after it. The second word reaches D while AST of the first is still high.
+vd   d_in   0 pwl(0 {vdd}
++ {t_start+t_data} {vdd} {t_start+t_data+t_edge} 0
++ {t_start+4*t_cycle+t_data} 0 {t_start+4*t_cycle+t_data+t_edge} {vdd})
+vwe  we_in  0 pwl(0 0
++ {t_start+t_launch} 0 {t_start+t_launch+t_edge} {vdd}
++ {t_start+8*t_cycle+t_launch} {vdd} {t_start+8*t_cycle+t_launch+t_edge} 0)
+vwl  wl_in  0 pwl(0 0
++ {t_start+t_cycle+t_launch} 0 {t_start+t_cycle+t_launch+t_edge} {vdd}
++ {t_start+3*t_cycle+t_launch} {vdd} {t_start+3*t_cycle+t_launch+t_edge} 0
++ {t_start+5*t_cycle+t_launch} 0 {t_start+5*t_cycle+t_launch+t_edge} {vdd}
++ {t_start+7*t_cycle+t_launch} {vdd} {t_start+7*t_cycle+t_launch+t_edge} 0)
+vast ast_in 0 pwl(0 0
++ {t_ast} 0 {t_ast+t_edge} {boost*vdd}
++ {t_start+4*t_cycle+t_launch} {boost*vdd} {t_start+4*t_cycle+t_launch+t_edge} 0
++ {t_ast+4*t_cycle} 0 {t_ast+4*t_cycle+t_edge} {boost*vdd}
++ {t_start+8*t_cycle+t_launch} {boost*vdd} {t_start+8*t_cycle+t_launch+t_edge} 0)
 xbd   d   d_in   vdd 0 sg13g2_buf_1
 xbwe  we  we_in  vdd 0 sg13g2_buf_1
 xbwl  wl_a wl_in vdd 0 sg13g2_buf_1
@@ -39,7 +55,8 @@ xdrv d we ast bl blb vdd 0 write_driver
 
 * COLUMN
 * The unselected cells store Q high on BL, where they leak most from the
-* boosted bitline.
+* boosted bitline. The states are set by .ic, because nodesets are released
+* at the operating point and leave the latches metastable.
 xc0  bl blb 0 0 0 vdd vdd 0 cam_cell
 xc1  bl blb 0 0 0 vdd vdd 0 cam_cell
 xc2  bl blb 0 0 0 vdd vdd 0 cam_cell
@@ -56,14 +73,14 @@ xc12 bl blb 0 0 0 vdd vdd 0 cam_cell
 xc13 bl blb 0 0 0 vdd vdd 0 cam_cell
 xc14 bl blb 0 0 0 vdd vdd 0 cam_cell
 xweak bl blb wl 0 0 vdd vdd 0 cam_cell
-.nodeset v(xc0.q)={vdd}  v(xc1.q)={vdd}  v(xc2.q)={vdd}  v(xc3.q)={vdd}
-.nodeset v(xc4.q)={vdd}  v(xc5.q)={vdd}  v(xc6.q)={vdd}  v(xc7.q)={vdd}
-.nodeset v(xc8.q)={vdd}  v(xc9.q)={vdd}  v(xc10.q)={vdd} v(xc11.q)={vdd}
-.nodeset v(xc12.q)={vdd} v(xc13.q)={vdd} v(xc14.q)={vdd} v(xweak.q)={vdd}
-.nodeset v(xc0.qb)=0  v(xc1.qb)=0  v(xc2.qb)=0  v(xc3.qb)=0
-.nodeset v(xc4.qb)=0  v(xc5.qb)=0  v(xc6.qb)=0  v(xc7.qb)=0
-.nodeset v(xc8.qb)=0  v(xc9.qb)=0  v(xc10.qb)=0 v(xc11.qb)=0
-.nodeset v(xc12.qb)=0 v(xc13.qb)=0 v(xc14.qb)=0 v(xweak.qb)=0
+.ic v(xc0.q)={vdd}  v(xc1.q)={vdd}  v(xc2.q)={vdd}  v(xc3.q)={vdd}
+.ic v(xc4.q)={vdd}  v(xc5.q)={vdd}  v(xc6.q)={vdd}  v(xc7.q)={vdd}
+.ic v(xc8.q)={vdd}  v(xc9.q)={vdd}  v(xc10.q)={vdd} v(xc11.q)={vdd}
+.ic v(xc12.q)={vdd} v(xc13.q)={vdd} v(xc14.q)={vdd} v(xweak.q)={vdd}
+.ic v(xc0.qb)=0  v(xc1.qb)=0  v(xc2.qb)=0  v(xc3.qb)=0
+.ic v(xc4.qb)=0  v(xc5.qb)=0  v(xc6.qb)=0  v(xc7.qb)=0
+.ic v(xc8.qb)=0  v(xc9.qb)=0  v(xc10.qb)=0 v(xc11.qb)=0
+.ic v(xc12.qb)=0 v(xc13.qb)=0 v(xc14.qb)=0 v(xweak.qb)=0
 
 .control
 set num_threads=1
@@ -71,12 +88,14 @@ alter @n.xweak.xmpu_q.nsg13_lv_pmos[delvto] = -33.4m   $ -2.12 sigma
 alter @n.xweak.xmpu_qb.nsg13_lv_pmos[delvto] = 50.4m   $ +3.20 sigma
 alter @n.xweak.xmpd_qb.nsg13_lv_nmos[delvto] = -82.4m  $ -4.17 sigma
 alter @n.xweak.xmpg_q.nsg13_lv_nmos[delvto] = 38.8m    $ +1.96 sigma
-let t_stop = t_start_cs + 10*t_cycle_cs
-tran 5p $&t_stop
+let t_stop = t_start_cs + 9*t_cycle_cs
+save v(xweak.q) v(xweak.qb) v(bl)
+tran 20p $&t_stop 0 100p
 
 * FLIP AFTER EACH WRITE
-let t_zero = t_start_cs + 5*t_cycle_cs - 0.1n
-let t_one = t_stop - 0.1n
+* Each result is read after AST of its write has fallen.
+let t_zero = t_start_cs + 5*t_cycle_cs
+let t_one = t_stop
 meas tran q_zero find v(xweak.q) at=t_zero
 meas tran qb_zero find v(xweak.qb) at=t_zero
 meas tran q_one find v(xweak.q) at=t_one
@@ -84,7 +103,7 @@ meas tran qb_one find v(xweak.qb) at=t_one
 let flip_zero = qb_zero - q_zero
 let flip_one = q_one - qb_one
 let flip_v = flip_zero
-if flip_one < flip_zero
+if flip_one lt flip_zero
   let flip_v = flip_one
 end
 print flip_zero flip_one flip_v

@@ -1,8 +1,12 @@
 import os
 
-import numpy as np
+# One BLAS thread. The extraction does no linear algebra, and the idle threads
+# of a parallel OpenBLAS cost more CPU at start-up than the whole measurement.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from waveform import MeasureError, Parser, figure, read_table, run
+import numpy as np  # noqa: E402
+
+from waveform import MeasureError, Parser, figure, read_table, run  # noqa: E402
 
 MINIMUM_POINTS = 20
 SPAN_TOLERANCE = 0.02  # of VDD, at both ends of a sweep
@@ -121,13 +125,16 @@ def write_margins(folder):
 
 def main(arguments):
     parser = Parser(prog="snm.py")
-    parser.add_argument("mode", choices=["hold", "write"])
+    parser.add_argument("mode", choices=["hold", "write", "both"])
     parser.add_argument("folder")
     options = parser.parse_args(arguments)
-    if options.mode == "hold":
-        return [figure("hold_snm_v", hold_margin(options.folder))]
-    write0, write1 = write_margins(options.folder)
-    return [figure("wsnm_v", min(write0, write1)), figure("wsnm0_v", write0), figure("wsnm1_v", write1)]
+    lines = []
+    if options.mode in ("write", "both"):
+        write0, write1 = write_margins(options.folder)
+        lines += [figure("wsnm_v", min(write0, write1)), figure("wsnm0_v", write0), figure("wsnm1_v", write1)]
+    if options.mode in ("hold", "both"):
+        lines.append(figure("hold_snm_v", hold_margin(options.folder)))
+    return lines
 
 
 if __name__ == "__main__":

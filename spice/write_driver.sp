@@ -1,5 +1,5 @@
 * Write driver with negative-bitline boost
-.subckt write_driver D WE AST BL BLB VDD VSS
+.subckt write_driver D WE AST BL BLB VDD VSS boost_side=1.6u
 
 * DATA DECODE
 xmpd  dn D   VDD VDD sg13_lv_pmos w=0.15u l=0.13u   $ minimum, drives two gates
@@ -44,5 +44,5 @@ xmp2 a2 a1  VDD VDD sg13_lv_pmos w=0.15u l=0.13u   $ minimum delay stage
 xmn2 a2 a1  VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum delay stage
 xmp3 plate a2 VDD VDD sg13_lv_pmos w=0.40u l=0.13u   $ plate rise is not timed
 xmn3 plate a2 VSS VSS sg13_lv_nmos w=0.40u l=0.13u   $ plate fall well inside 0.3 ns
-xcb  plate nbl cap_cmim w=1.60u l=1.60u   $ 2.56 um2, 3.8 fF against about 20 fF of bitline and NBL
+xcb  plate nbl cap_cmim w={boost_side} l={boost_side}   $ 2.56 um2, 3.8 fF against about 20 fF of bitline and NBL
 .ends write_driver

@@ -170,6 +170,37 @@ class TestWrite(SnmCase):
             self.assertAlmostEqual(one, (clamp - 0.5) * VDD, delta=0.002 * VDD)
 
 
+# BOTH
+
+class TestBoth(SnmCase):
+    def write_cases(self):
+        write_butterfly(self.folder, "write0", step_inverter(0.5), step_inverter(0.5, 0.3))
+        write_butterfly(self.folder, "write1", step_inverter(0.5, 0.35), step_inverter(0.5))
+        write_butterfly(self.folder, "hold", linear_inverter(0.35), linear_inverter(0.35))
+
+    def test_same_figures_as_each_mode(self):
+        self.write_cases()
+        result, figures = run_snm("both", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(sorted(figures), ["hold_snm_v", "wsnm0_v", "wsnm1_v", "wsnm_v"])
+        self.assertClose(figures["wsnm_v"], 0.15 * VDD)
+        self.assertClose(figures["hold_snm_v"], 0.35 * VDD, 0.002)
+        for mode in ("write", "hold"):
+            _, alone = run_snm(mode, self.folder)
+            for name, value in alone.items():
+                self.assertEqual(figures[name], value)
+
+    def test_missing_hold(self):
+        self.write_cases()
+        os.remove(os.path.join(self.folder, "hold_q.txt"))
+        self.assertIn("hold_q", self.assertFails("both"))
+
+    def test_missing_write(self):
+        self.write_cases()
+        os.remove(os.path.join(self.folder, "write1_qb.txt"))
+        self.assertIn("write1_qb", self.assertFails("both"))
+
+
 # FAILURES
 
 class TestFailures(SnmCase):
