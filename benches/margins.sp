@@ -5,7 +5,7 @@
 .param boost_side=1.6u   $ the write driver's own size unless a sweep sets it
 .param t_cycle=2n t_start=1n t_data=0.2n t_launch=0.4n t_edge=50p
 .param t_stop={t_start+7*t_cycle}
-.param dc_step=10m   $ 5 mV moves the margins by under 2 mV
+.param dc_step=10m   $ 5 mV steps move the margins by about 2 mV at most
 .csparam vdd_cs={vdd}
 .csparam boost_cs={boost}
 .csparam t_cycle_cs={t_cycle}

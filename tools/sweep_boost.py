@@ -158,7 +158,7 @@ def plot(results, path):
     import klayout.db as db
     import klayout.lay as lay
 
-    width, height, panel = 720, 320, 330
+    width, height, panel = 760, 400, 350
     layout = db.Layout()
     layout.dbu = 0.01
     top = layout.create_cell("PLOT")
@@ -196,23 +196,26 @@ def plot(results, path):
             ("write sf_cold -40 C", "sf_cold", -40, "vbl_write_v"),
             ("assist ff_hot 1.08 V", "ff_hot", 125, "vbl_assist_v"),
             ("assist fs_hot 1.08 V", "fs_hot", 125, "vbl_assist_v")]),
-        ("Margin mean (V)", (0.30, 0.45), (), [
+        ("Margin mean (V)", (0.30, 0.50), (), [
             ("write sf_cold -40 C", "sf_cold", -40, "wsnm_v"),
             ("hold ff_hot 1.08 V", "ff_hot", 125, "hold_snm_v"),
             ("hold fs_hot 1.08 V", "fs_hot", 125, "hold_snm_v")]))
     for number, (title, (low, high), limits, curves) in enumerate(panels):
-        left, bottom, right, upper = 50 + number * (panel + 30), 60, 50 + number * (panel + 30) + panel - 30, 280
+        left, bottom, right, upper = 50 + number * (panel + 30), 140, 50 + number * (panel + 30) + panel - 45, 375
         x_of = lambda area: left + (area - areas[0]) / (areas[-1] - areas[0]) * (right - left)
         y_of = lambda value: bottom + (value - low) / (high - low) * (upper - bottom)
         line([(left, bottom), (right, bottom), (right, upper), (left, upper), (left, bottom)], 0x000000, 1)
-        text(left, upper + 22, title)
-        text((left + right) / 2, bottom - 24, "cap_cmim area (um2)", halign=db.HAlign.HAlignCenter)
+        text(left, upper + 6, title)
+        text((left + right) / 2, bottom - 30, "cap_cmim area (um2)", halign=db.HAlign.HAlignCenter)
+        labelled = -100
         for area in areas:
             line([(x_of(area), bottom), (x_of(area), bottom - 4)], 0x000000, 1)
-            text(x_of(area), bottom - 8, f"{area:.2f}", halign=db.HAlign.HAlignCenter)
-        for tick in np.linspace(low, high, 4):
+            if x_of(area) - labelled > 36:
+                text(x_of(area), bottom - 12, f"{area:.2f}", halign=db.HAlign.HAlignCenter)
+                labelled = x_of(area)
+        for tick in np.arange(low, high + 0.01, 0.05):
             line([(left - 4, y_of(tick)), (left, y_of(tick))], 0x000000, 1)
-            text(left - 6, y_of(tick) + 5, f"{tick:.2f}", halign=db.HAlign.HAlignRight)
+            text(left - 6, y_of(tick) - 6, f"{abs(tick):.2f}" if abs(tick) < 1e-9 else f"{tick:.2f}", halign=db.HAlign.HAlignRight)
         for limit in limits:
             line([(left, y_of(limit)), (right, y_of(limit))], 0x7f8c8d, 1)
         for index, (label, corner, temp, figure) in enumerate(curves):
@@ -222,7 +225,7 @@ def plot(results, path):
             line([(x_of(area), y_of(value)) for area, value in points], colour)
             for area, value in points:
                 top.shapes(layer(colour)).insert(db.DBox(x_of(area) - 3, y_of(value) - 3, x_of(area) + 3, y_of(value) + 3))
-            text(left + 8, upper - 8 - 14 * index, label, colour)
+            text(left, bottom - 52 - 14 * index, label, colour)
     view.show_layout(layout, False)
     view.clear_layers()
     for index, properties in layers.values():
