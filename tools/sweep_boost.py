@@ -168,16 +168,16 @@ def plot(results, path):
         view.set_config(key, value)
     layers = {}
 
-    def layer(colour, line=1):
-        if (colour, line) not in layers:
+    def layer(colour, thickness=1):
+        if (colour, thickness) not in layers:
             index = layout.layer(len(layers) + 1, 0)
             properties = lay.LayerPropertiesNode()
             properties.source = f"{len(layers) + 1}/0"
             properties.fill_color = properties.frame_color = colour
             properties.dither_pattern = 0
-            properties.width = line
-            layers[(colour, line)] = (index, properties)
-        return layers[(colour, line)][0]
+            properties.width = thickness
+            layers[(colour, thickness)] = (index, properties)
+        return layers[(colour, thickness)][0]
 
     def text(x, y, label, colour=0x000000, halign=db.HAlign.HAlignLeft):
         shape = db.DText(label, x, y)
@@ -228,7 +228,7 @@ def plot(results, path):
             text(left, bottom - 52 - 14 * index, label, colour)
     view.show_layout(layout, False)
     view.clear_layers()
-    for index, properties in layers.values():
+    for _, properties in layers.values():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_box(db.DBox(0, 0, width, height))
