@@ -18,7 +18,7 @@ PICTURES := doc/cam_cell.png doc/cam_array.png
 SPICE := $(wildcard spice/*.sp)
 LAUNCH := build/sta/launch.svh
 
-.PHONY: all netlists synth launch cosim layout layout-pictures unit signoff pending test demo clean
+.PHONY: all netlists synth launch cosim layout layout-pictures unit signoff pending test demo sweep-boost clean
 
 all: netlists synth launch cosim layout
 
@@ -92,6 +92,11 @@ test: all unit signoff pending
 
 demo: all
 	signoff sim signoff/tobra_tag.toml array --corner tt
+
+# RECORDED SWEEPS
+# About 1,300 margin samples, two at a time, so roughly an hour.
+sweep-boost:
+	$(PYTHON) tools/sweep_boost.py run
 
 clean:
 	rm -rf build
