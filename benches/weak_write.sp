@@ -1,7 +1,5 @@
-* Boosted write of a six-sigma weak cell at the far end of the column
-.param vdd=0.9
-.param range_fast=-1
-.include range.inc
+* Body of the weak-cell write deck
+.include $ROOT/benches/range.inc
 .param boost={1 - fast}
 .param ast_cycles=1   $ WL rise to AST rise, 0 or 1
 .param t_cycle=2n t_start=1n t_data=0.2n t_launch=0.4n t_edge=50p
@@ -20,6 +18,8 @@
 * proportion to it, to a root sum square of 6 sigma. The access and the QB
 * pull-up weaken, the Q pull-up and the QB pull-down grow stronger, and the
 * Q pull-down and QB access, with no sensitivity there, stay at zero.
+* benches/weak_write.sh names the devices in the braces from the cell's
+* netlist, because an extracted cell numbers them in its own order.
 
 vdd vdd 0 {vdd}
 
@@ -85,10 +85,10 @@ xweak bl blb wl 0 0 vdd vdd 0 cam_cell
 
 .control
 set num_threads=1
-alter @n.xweak.xmpu_q.nsg13_lv_pmos[delvto] = -33.4m   $ -2.12 sigma
-alter @n.xweak.xmpu_qb.nsg13_lv_pmos[delvto] = 50.4m   $ +3.20 sigma
-alter @n.xweak.xmpd_qb.nsg13_lv_nmos[delvto] = -82.4m  $ -4.17 sigma
-alter @n.xweak.xmpg_q.nsg13_lv_nmos[delvto] = 38.8m    $ +1.96 sigma
+alter @n.xweak.{pull_up_q}.nsg13_lv_pmos[delvto] = -33.4m    $ -2.12 sigma
+alter @n.xweak.{pull_up_qb}.nsg13_lv_pmos[delvto] = 50.4m    $ +3.20 sigma
+alter @n.xweak.{pull_down_qb}.nsg13_lv_nmos[delvto] = -82.4m $ -4.17 sigma
+alter @n.xweak.{access_q}.nsg13_lv_nmos[delvto] = 38.8m      $ +1.96 sigma
 let t_stop = t_start_cs + 9*t_cycle_cs
 save v(xweak.q) v(xweak.qb) v(bl)
 tran 20p $&t_stop 0 100p
