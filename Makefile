@@ -24,7 +24,7 @@ all: netlists synth launch cosim layout
 
 # GENERATED NETLISTS
 netlists:
-	$(PYTHON) tools/make_netlists.py spice
+	$(PYTHON) tools/make_netlists.py spice benches
 
 # SEQUENCER ON KIT CELLS
 # The cell list is held to the sequencer's budget before any simulation.

@@ -1,13 +1,14 @@
-Standby current of the whole macro after writes, clock stopped
+Standby current of the whole macro, clock stopped
 .param vdd=1.2
 .param range_fast=-1
 .include range.inc
-.param tstop={fast > 0.5 ? 240n : 300n}
+.param tstop={fast > 0.5 ? 100n : 120n}
 
 .include ../spice/tobra_tag.sp
 .include ../build/synth/tobra_tag_ctrl.sp
 .model tobra_tag_master d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/cosim/standby.vvp"]
 .include macro.inc
+.include cells_checkerboard.inc
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) i(vdd)
 .tran 0.25n {tstop}
@@ -15,6 +16,7 @@ Standby current of the whole macro after writes, clock stopped
 * STANDBY WINDOW
 * The last 40 ns of the run, at least 40 ns after the clock stopped.
 .control
+set xtrtol=7
 run
 .include error_count.inc
 let window_start = tend - 40n

@@ -94,8 +94,9 @@ module tobra_tag_ctrl (
 
   // ENABLE BUFFERS
   // sl_en reaches 32 gates across the south edge and must rise early in a
-  // one-cycle evaluate window, so it gets the strongest stage.
-  tobra_tag_buffer #(.Drive(8)) sl_en_buffer (.a(sl_en_q), .y(sl_en));
+  // one-cycle evaluate window, so it gets the strongest stage that its
+  // share of the search energy allows.
+  tobra_tag_buffer #(.Drive(4)) sl_en_buffer (.a(sl_en_q), .y(sl_en));
   tobra_tag_buffer #(.Drive(4)) wl_en_buffer (.a(wl_en_q), .y(wl_en));
   tobra_tag_buffer #(.Drive(2)) pre_n_buffer (.a(pre_n_q), .y(pre_n));
   tobra_tag_buffer #(.Drive(2)) we_buffer    (.a(we_q),    .y(we));
@@ -130,15 +131,18 @@ module tobra_tag_ctrl (
   // gate serves. A late strobe shortens the open time but cannot cut a
   // pulse in two, which a clock gate's latch would have done by missing it.
   // The buffer lets the gate open all 16 latches within the half cycle at
-  // ss, -40 C, 0.9 V, where a bare gate reached only 0.6 V in it.
-  tobra_tag_buffer #(.Drive(4)) match_buffer (.a(~clk & strobe), .y(match_clk));
+  // ss, -40 C, 0.9 V, where a bare gate reached only 0.6 V in it. The
+  // latches hold miss and drive MATCH from their inverted outputs, so no
+  // inverter toggles on miss in every search, and MATCH reads all ones from
+  // reset until the first search.
+  tobra_tag_buffer #(.Drive(2)) match_buffer (.a(~clk & strobe), .y(match_clk));
 
   for (genvar entry = 0; entry < 16; entry++) begin : match_bit
     tobra_tag_reset_latch match_latch (
       .rst_n (rst_n),
       .gate  (match_clk),
-      .d     (~miss[entry]),
-      .q     (match[entry])
+      .d     (miss[entry]),
+      .q_n   (match[entry])
     );
   end
 

@@ -30,9 +30,9 @@ module tobra_tag_reset_latch (
   input  logic rst_n,
   input  logic gate,
   input  logic d,
-  output logic q
+  output logic q_n
 );
 
-  sg13g2_dlhrq_1 latch (.RESET_B(rst_n), .GATE(gate), .D(d), .Q(q));
+  sg13g2_dlhr_1 latch (.RESET_B(rst_n), .GATE(gate), .D(d), .Q(), .Q_N(q_n));
 
 endmodule

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the regular netlists of the CAM: the 16 x 16 array, the full core, the critical path and the macro."""
+"""Type out the regular netlists of the CAM and the regular parts of its full-macro benches."""
 
 import sys
 from pathlib import Path
@@ -50,16 +50,32 @@ def cell_line(entry, bit, cell):
     return f"xcell_{entry}_{bit} {nodes} {cell}"
 
 
-def periphery():
+# Supply of each block kind in the split netlists, which give every kind a
+# supply of its own so that a bench can tell their currents apart.
+SPLIT_SUPPLIES = {
+    "cells": "vdd_cells",
+    "wordline": "vdd_wordline",
+    "searchline": "vdd_searchline",
+    "sense": "vdd_sense",
+    "write": "vdd_write",
+    "sequencer": "vdd_sequencer",
+}
+
+
+def supply(kind, split):
+    return SPLIT_SUPPLIES[kind] if split else "vdd"
+
+
+def periphery(split=False):
     lines = ["", "* WORDLINE DRIVERS"]
-    lines += [f"xwl{e} row_low{e % 4} row_high{e // 4} wl_en wl{e} vdd vss wl_driver"
+    lines += [f"xwl{e} row_low{e % 4} row_high{e // 4} wl_en wl{e} {supply('wordline', split)} vss wl_driver"
               for e in range(ENTRIES)]
     lines += ["", "* SEARCHLINE DRIVERS"]
-    lines += [f"xsl{b} d{b} sl_en sl{b} slb{b} vdd vss sl_driver" for b in range(BITS)]
+    lines += [f"xsl{b} d{b} sl_en sl{b} slb{b} {supply('searchline', split)} vss sl_driver" for b in range(BITS)]
     lines += ["", "* MATCHLINE SENSE"]
-    lines += [f"xml{e} pre_n ml{e} miss{e} vdd vss ml_sense" for e in range(ENTRIES)]
+    lines += [f"xml{e} pre_n ml{e} miss{e} {supply('sense', split)} vss ml_sense" for e in range(ENTRIES)]
     lines += ["", "* WRITE DRIVERS"]
-    lines += [f"xwd{b} d{b} we ast bl{b} blb{b} vdd vss write_driver" for b in range(BITS)]
+    lines += [f"xwd{b} d{b} we ast bl{b} blb{b} {supply('write', split)} vss write_driver" for b in range(BITS)]
     lines += ["", "* CONTROL WIRING"]
     lines += [f"cw_{net} {net} vss {WIRE_FF['row']}f" for net in bus("row_low", 4) + bus("row_high", 4)]
     lines += [f"cw_{net} {net} vss {WIRE_FF[net]}f" for net in ("wl_en", "pre_n", "sl_en", "we", "ast")]
@@ -75,11 +91,14 @@ def array():
     return lines + [".ends cam_array"]
 
 
-def core():
-    lines = [NOTE, "* Full core: array, drivers and senses", ".include cam_array.sp", "",
-             ".subckt cam_core " + " ".join(core_ports())]
-    lines += periphery() + ["", "* ARRAY", "xarray " + " ".join(array_ports()) + " cam_array",
-                            ".ends cam_core"]
+def core(split=False):
+    name = "cam_core_split" if split else "cam_core"
+    ports = core_ports()[:-2] + (list(SPLIT_SUPPLIES.values())[:-1] if split else ["vdd"]) + ["vss"]
+    array_nodes = array_ports()[:-2] + [supply("cells", split), "vss"]
+    lines = [NOTE, "* Full core: array, drivers and senses" + (", a supply for each block kind" if split else ""),
+             ".include cam_array.sp", "", f".subckt {name} " + " ".join(ports)]
+    lines += periphery(split) + ["", "* ARRAY", "xarray " + " ".join(array_nodes) + " cam_array",
+                                 f".ends {name}"]
     return lines
 
 
@@ -95,22 +114,110 @@ def critical():
     return lines + [".ends cam_critical"]
 
 
-def macro():
+def macro(split=False):
     # The sequencer's subcircuit is mapped from rtl/ at build time, and its
     # ports follow the declaration order of tobra_tag_ctrl, bit 0 first.
-    return [NOTE, "* Whole macro: the mapped sequencer and the full core", ".include cam_core.sp", "",
-            ".subckt tobra_tag " + " ".join(macro_ports()),
-            "xsequencer " + " ".join(macro_ports()[:-2] + core_ports()[:-2]) + " vdd vss tobra_tag_ctrl",
-            "xcore " + " ".join(core_ports()) + " cam_core",
-            ".ends tobra_tag"]
+    name = "tobra_tag_split" if split else "tobra_tag"
+    supplies = list(SPLIT_SUPPLIES.values()) if split else ["vdd"]
+    core_supplies = supplies[:-1] if split else supplies
+    return [NOTE, "* Whole macro: the mapped sequencer and the full core"
+            + (", a supply for each block kind" if split else ""),
+            ".include cam_core_split.sp" if split else ".include cam_core.sp", "",
+            f".subckt {name} " + " ".join(macro_ports()[:-2] + supplies + ["vss"]),
+            "xsequencer " + " ".join(macro_ports()[:-2] + core_ports()[:-2])
+            + f" {supply('sequencer', split)} vss tobra_tag_ctrl",
+            "xcore " + " ".join(core_ports()[:-2] + core_supplies + ["vss"])
+            + (" cam_core_split" if split else " cam_core"),
+            f".ends {name}"]
 
 
-def main(folder):
-    netlists = (("cam_array", array()), ("cam_core", core()), ("cam_critical", critical()),
-                ("tobra_tag", macro()))
+# FULL-MACRO BENCHES
+
+def wrap(prefix, items, width=100):
+    lines, line = [], prefix
+    for item in items:
+        if len(line) + len(item) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + item
+    return lines + [line]
+
+
+def msb_first(name, width):
+    return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
+
+
+def macro_bench(split=False):
+    inputs = ["clk", "rst_n", "req", "write"] + bus("addr", 4) + bus("data", BITS)
+    outputs = bus("match", ENTRIES) + ["valid", "ready"]
+    probes = ["step0", "step1", "done"] + bus("err", 8)
+    master_in = msb_first("dig_match", ENTRIES) + ["dig_valid", "dig_ready"]
+    master_out = (["dig_clk", "dig_rst_n", "dig_req", "dig_write"] + msb_first("dig_addr", 4)
+                  + msb_first("dig_data", BITS) + ["dig_step1", "dig_step0", "dig_done"] + msb_first("dig_err", 8))
+    supplies = list(SPLIT_SUPPLIES.values()) if split else ["vdd"]
+    lines = [NOTE, "* Macro on its pins, driven by the bench master",
+             "* The deck sets vdd and fast, and names the master's image on its",
+             "* tobra_tag_master model line. The pin buffers and loads run from a bench",
+             "* supply of their own, so the macro's supply currents are its own alone.", "",
+             "* SUPPLIES AND RANGE"]
+    lines += [f"v{name.removeprefix('vdd_') if split else 'dd'} {name} 0 {{vdd}}" for name in supplies]
+    lines += ["vbench vbench 0 {vdd}", "vrange range_source 0 {fast * vdd}", "rrange range_source range 1k",
+              "", "* MACRO"]
+    lines += wrap("xmacro", macro_ports()[:-2] + supplies + ["0", "tobra_tag_split" if split else "tobra_tag"])
+    lines += ["", "* MASTER", "* Port order follows tobra_tag_pins, most significant bit first within",
+              "* each Verilog port, as the ivlng shim maps them."]
+    lines += wrap("amaster [", master_in + ["]"]) + wrap("+ [", master_out + ["]"]) + ["+ tobra_tag_master"]
+    lines += ["", "* BRIDGE MODELS", "* Every delay and ramp is set here, since the XSPICE defaults are 1 ns.",
+              ".model pin_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+              ".model pin_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
+              "", "* INPUT PINS"]
+    lines += wrap("ain_dac [", [f"dig_{name}" for name in inputs] + ["]"])
+    lines += wrap("+ [", [f"{name}_bench" for name in inputs] + ["]"]) + ["+ pin_dac"]
+    lines += [f"x{name}_driver {name} {name}_bench vbench 0 sg13g2_buf_1" for name in inputs]
+    lines += ["", "* OUTPUT PINS"]
+    lines += [f"x{name}_load {name}_seen {name} vbench 0 sg13g2_buf_1" for name in outputs]
+    lines += wrap("aout_adc [", [f"{name}_seen" for name in outputs] + ["]"])
+    lines += wrap("+ [", [f"dig_{name}" for name in outputs] + ["]"]) + ["+ pin_adc"]
+    lines += ["", "* PROBES"]
+    lines += wrap("aprobe_dac [", [f"dig_{name}" for name in probes] + ["]"])
+    lines += wrap("+ [", probes + ["]"]) + ["+ pin_dac"]
+    return lines
+
+
+# Stored words that the full-macro benches start from. The benches' master
+# preloads the same words (tobra_tag_program.svh), so the two must agree.
+KEY = 0x0F0F
+START_WORDS = {
+    "blank": [0x0000] * ENTRIES,
+    "checkerboard": [0x5555 if entry % 2 else 0xAAAA for entry in range(ENTRIES)],
+    "one_bit_miss": [KEY ^ (1 << entry) for entry in range(ENTRIES)],
+}
+
+
+def cell_states(name):
+    # .ic rather than .nodeset, because a nodeset is let go at the operating
+    # point and leaves the 256 latches metastable, which costs the transient
+    # a great many Newton iterations.
+    lines = [NOTE, f"* Stored words of the full array at the start: {name}"]
+    for entry, word in enumerate(START_WORDS[name]):
+        for bit in range(BITS):
+            cell = f"xmacro.xcore.xarray.xcell_{entry}_{bit}"
+            high = "{vdd}"
+            q, qb = (high, "0") if word >> bit & 1 else ("0", high)
+            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+    return lines
+
+
+def main(spice, benches):
+    netlists = (("cam_array", array()), ("cam_core", core()), ("cam_core_split", core(True)),
+                ("cam_critical", critical()), ("tobra_tag", macro()), ("tobra_tag_split", macro(True)))
     for name, lines in netlists:
-        Path(folder, name + ".sp").write_text("\n".join(lines) + "\n")
+        Path(spice, name + ".sp").write_text("\n".join(lines) + "\n")
+    Path(benches, "macro.inc").write_text("\n".join(macro_bench()) + "\n")
+    Path(benches, "macro_split.inc").write_text("\n".join(macro_bench(True)) + "\n")
+    for name in START_WORDS:
+        Path(benches, f"cells_{name}.inc").write_text("\n".join(cell_states(name)) + "\n")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "spice")
+    main(*(sys.argv[1:3] if len(sys.argv) > 2 else ("spice", "benches")))

@@ -8,6 +8,7 @@ from pathlib import Path
 
 TOP = "tobra_tag_ctrl"
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+OUTPUTS = {"Q", "Q_N", "X", "Y", "GCLK", "L_HI", "L_LO"}  # kit output pins, which may be left open
 
 # Sequencer budget of the plan: storage elements, and flops among them.
 MAX_STORAGE = 48
@@ -77,6 +78,9 @@ def instances(module, names, pins):
                 nodes.append(SUPPLIES[pin])
                 continue
             bits = cell["connections"].get(pin)
+            if pin not in cell["connections"] and pin in OUTPUTS:
+                nodes.append(f"open{number}_{pin.lower()}")
+                continue
             if not bits or len(bits) != 1:
                 raise NetlistError(f"pin {pin} of cell {label} ({kit}) is not connected to one net")
             if not isinstance(bits[0], int):

@@ -26,6 +26,17 @@
   // ARRAY MODEL
   logic [15:0] stored [16];
 
+  // The energy and standby decks start the array from stored words by .ic
+  // (benches/cells_*.inc, typed out by tools/make_netlists.py), and the model
+  // starts from the same words.
+  function automatic logic [15:0] start_word(int entry);
+    case (Program)
+      ProgramEnergy:  return Key ^ (16'(1) << entry);
+      ProgramStandby: return entry[0] ? 16'h5555 : 16'hAAAA;
+      default:        return 16'h0000;
+    endcase
+  endfunction
+
   function automatic logic [15:0] expected_match(logic [15:0] search_key);
     logic [15:0] result;
     for (int e = 0; e < 16; e++)
@@ -169,21 +180,18 @@
     search(Key);
   endtask
 
-  // The measured search follows the second one back to back, so its window
-  // opens with the precharge that restores the matchlines of that search.
+  // Every entry holds a one-bit miss of the key from the start. The measured
+  // search follows the second one back to back, so its window opens with the
+  // precharge that restores the matchlines of that search.
   task automatic run_energy();
-    for (int e = 0; e < 16; e++) write_entry(e, Key ^ (16'(1) << e));
     search_as(Key, 2'd0);
     search_as(Key, 2'd0);
     search_as(Key, 2'd3);
   endtask
 
+  // The array holds the checkerboard from the start.
   task automatic run_standby();
-    write_checkerboard(1'b0);
     search(16'h5555);
-    drain();
-    clock_run = 1'b0;
-    @(negedge clock);
   endtask
 
   // PROGRAM FLOW
@@ -195,7 +203,7 @@
     step       = 2'd0;
     done       = 1'b0;
     errors     = '0;
-    for (int e = 0; e < 16; e++) stored[e] = '0;
+    for (int e = 0; e < 16; e++) stored[e] = start_word(e);
 
     @(posedge rst_n);
     @(posedge clock);
@@ -207,6 +215,10 @@
       default:                     add_errors(255);
     endcase
 
+    // Every program ends with the clock stopped low, so that a deck can
+    // take the macro's idle current once done has risen.
     drain();
+    clock_run = 1'b0;
+    @(negedge clock);
     done = 1'b1;
   end
