@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it
 by hand. A second reading of the plan and the specification added four cases (R1 to R4
-below). Each finding is kept here with the case that failed, its severity, the fix and
-the test or run that now covers it.
+below). After the first cut ran at every corner, its netlists, benches and figures
+were reviewed against the revised plan (findings 12 to 20). Each finding is kept here
+with the case that failed, its severity, the fix and the test or run that now covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +126,75 @@ the test or run that now covers it.
      - wsnm_v is the signed smallest square on the old state's side, negative while that
        state survives.
      - measurement tests with writable and unwritable butterflies in both directions
+   * - 12
+     - Standby at ff, 125 C, 0.9 V with the sequencer as transistors. Mapped as it was,
+       the first-cut sequencer (114 flops, 153 gates) would add about 10 uA to the core's
+       5.2 uA, against 8 uA.
+     - high
+     - One data register for key and word, data and MATCH in latches clocked only when
+       they load, enables in the drivers' first stages, long output PMOS in the idle
+       drivers. The standby bench runs the whole macro with the mapped sequencer as kit
+       transistors: 6.61 uA, of which the sequencer draws 3.15 uA.
+     - standby bench, row standby_current; blocks bench for the share of each block
+   * - 13
+     - Search time at 1.08 V is set by the clock edge that launches MATCH, so the row
+       measures the clock and not the circuit.
+     - medium
+     - The search bench prints t_evaluate_ns (searchline edge to MISS of entry 15) beside
+       t_search_ns, for every corner in the README.
+     - search bench, measure/search.py and its tests
+   * - 14
+     - Nothing showed why the cap_cmim has its size, and the boost is not needed for the
+       write margin at the drawn sizes.
+     - medium
+     - ``make sweep-boost`` runs the margins and both assist levels against the
+       capacitor's area and the unassisted write margin at every corner. 2.56 um2 is
+       kept, because the minimum misses the -0.10 V assist level at sf_cold.
+     - doc/boost_sweep.rst
+   * - 15
+     - CI took 171 to 186 CPU-minutes, and the extracted cell and the transistor sequencer
+       add to every full-array run.
+     - high
+     - Search bench writes only its four full entries, margin runs halved, energy and
+       standby benches start from stored words, full-macro decks restore trtol.
+     - CPU table in the README, from a clean-clone CI run
+   * - 16
+     - A sequencer of 48 flops still misses standby by 0.4 to 1.3 uA.
+     - high
+     - The mapped cell list is held to 48 storage elements with at most 16 flops before
+       any simulation (tools/sequencer_netlist.py fails the build otherwise). It maps
+       to 11 flops, 36 latches, 1 clock gate and 41 other gates.
+     - build step, README cell list, row standby_current
+   * - 17
+     - Search energy with the sequencer: kit flops take about 20 fJ of clock energy a
+       cycle, and the macro would land near 5.3 pJ.
+     - high
+     - Latches for the two 16-bit registers, clocked once a search. The control flops
+       are not clock gated: searches follow back to back, so a gate saves nothing in a
+       search, and at ss, -40 C, 0.9 V its delay lost a request (see the design
+       failures). The MATCH latches hold miss, so no inverter switches on it. 4.84 pJ.
+     - energy bench with the mapped sequencer, row search_energy; blocks bench
+   * - 18
+     - d gated with wl_en dumps the high bitline's charge into the floating NBL before
+       the plate falls.
+     - high
+     - d is never gated. The margins bench takes the write level from a replayed write of
+       the far cell (vbl_write_v) and the hold level with every WL low (vbl_assist_v);
+       the weak-write bench replays the same order.
+     - margins and weak_write benches, array bench at 0.9 V
+   * - 19
+     - Fast window at ss_cold, 1.08 V. sl_en into 32 gates through an and2 would leave
+       negative strobe slack, hidden by launch delays typed into the co-simulation.
+     - high
+     - Enable gates inside the drivers, a kit buffer on each enable, the searchline enable
+       and strobe flops on the clock itself, and launch delays and the MATCH setup from
+       static timing of the mapped netlist into the core's measured port loads, written at
+       build time (tools/launch_delays.py).
+     - search bench, row strobe_slack; crossing runs of the transistor sequencer
+   * - 20
+     - CPU with the transistor sequencer, about 2,300 more transistors in each full-array
+       run.
+     - medium
+     - As 15. The mapped sequencer has 1,332 transistors. The planted standby fault runs
+       on the standby deck, which now idles after a single search.
+     - CPU table in the README

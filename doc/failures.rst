@@ -95,3 +95,133 @@ Standby fell from 5.17 uA to 5.05 uA instead of rising, since 30 um lies outside
 kit's 10 um device range, where its leakage no longer scales with width. The fault now
 miswires the output stage of the SLB chain, so SLB rests high, and standby at ff_hot
 rises to 1174 uA.
+
+Sequencer clock gate lost a request at ss, -40 C, 0.9 V
+-------------------------------------------------------
+
+The first mapped sequencer clocked its control flops through a kit clock gate
+that stopped them between operations. Its enable came from those gated flops,
+which launched about 0.4 ns late behind the gate and took 0.93 ns from clock to
+output at ss, -40 C, 0.9 V, and the enable reached the gate 90 ps before the edge.
+The gate missed that edge, so the precharge came a cycle late and the search that
+followed went wrong. A run of the mapped sequencer alone on a clock at that corner
+showed it. The control flops now run on the clock itself. The data and MATCH
+registers, 36 of the 47 storage elements, are still clocked only when they load.
+
+MATCH clock gate missed its strobe
+----------------------------------
+
+The MATCH latches were opened by a clock gate on the inverted clock, whose latch
+samples its enable in the high phase. The strobe was decoded from the gated
+control flops and arrived at about the falling edge at ff, 125 C, 0.9 V, so the
+gate never opened and MATCH stayed at its reset value (8 errors in the first
+standby run). The strobe is now a flop of its own, and a plain gate (~clk and
+strobe) opens the latches, since a late strobe can only shorten the open time.
+
+Sequencer logic too deep for the low range
+------------------------------------------
+
+With a binary phase and a cycle counter, the worst path from flop to flop was
+seven gates, 1.54 ns at the slow library corner (1.08 V, 125 C), and a kit
+inverter is 1.9 times slower at ss, -40 C, 0.9 V than at that corner. The
+sequencer took its requests a cycle late and dropped its searchline enable at
+that corner. The state is now carried by the core controls themselves, with three
+more flops, so each next state is one or two gates away. The worst path is now
+1.06 ns at the slow library corner, and the mapped sequencer works at ss and sf,
+-40 C, 0.9 V in both ranges.
+
+Bare MATCH gate too weak for 16 latches
+---------------------------------------
+
+A nor2b cell drove the 16 MATCH latch gates directly and reached only 0.63 V of
+0.9 V within the half cycle at ss, -40 C, so no latch opened. A kit buffer now
+drives them.
+
+Yosys recoded the phase one-hot
+-------------------------------
+
+Once the control flops ran on the clock itself, Yosys's FSM pass recoded the
+phase one-hot, which gave 17 flops against the budget of 16. The mapping runs
+with `-nofsm`.
+
+Full-macro runs slowed by metastable cells and a cut tolerance
+--------------------------------------------------------------
+
+The first standby run of the whole macro took 27 CPU minutes for 300 ns. The
+operating point needed gmin stepping, which left the 256 cells at their
+metastable point, and they settled during the transient at up to 63 Newton
+iterations a time step. ngspice also cuts trtol from 7 to 1 whenever XSPICE
+devices are present. The full-macro decks now set the cells by .ic
+(benches/cells_*.inc) and restore trtol with `set xtrtol=7`, which gave 183
+instead of 580 time steps over the first 10 ns at tt. The energy and standby
+decks start from stored words instead of writing them, and the standby run now
+takes 5 CPU minutes.
+
+Weak-cell write addressed devices by their schematic names
+----------------------------------------------------------
+
+The weak-write bench altered the thresholds of devices named xmpu_q and so on.
+The extracted cell names its devices X0 to X9, and every run failed with no such
+device. measure/cell_devices.py now finds each device of the cell by its type,
+gate and channel ends, in whatever netlist signoff simulates.
+
+Search energy over its limit with the sequencer in
+--------------------------------------------------
+
+With the mapped sequencer as transistors the search energy came to 5.07 pJ at tt
+against 5 pJ: 2.52 pJ for the sequencer, 1.41 pJ for the matchline sense and
+1.12 pJ for the searchlines (`signoff sim signoff/tobra_tag.toml blocks --corner
+tt`). Of the sequencer's share, 0.64 pJ is the clock of its 11 flops over the
+three cycles of a search, which no gate can save while searches follow back to
+back. The MATCH latches now hold miss and drive MATCH from their inverted
+outputs, so no inverter switches on miss, the searchline enable drives smaller
+enable devices in the searchline drivers through a buf_4 instead of a buf_8, and
+the search energy is 4.84 pJ.
+
+Bitline beside a VSS strap
+--------------------------
+
+The first drawn cell ran a Metal2 VSS line along its edge, 0.21 um from BL. The
+bitline came to 21.7 fF a column against the 9.6 fF estimate, and the assist
+level at 0.9 V fell to -0.114 V (tt, 27 C) and -0.106 V (sf_cold, -40 C), close to
+the -0.10 V row. VSS now joins the rails through a short Metal2 column beside SL,
+and the array has Metal4 supply straps. The bitline is 14.2 fF and the assist
+level -0.142 V at sf_cold, -40 C.
+
+Floating stack nodes in the drawn array
+---------------------------------------
+
+At ss, -40 C the node between the two off devices of each compare stack floats,
+and the array's matchline bench took about 4 s a time step until it was stopped
+after 12 minutes. The array configuration runs ngspice with rshunt=1e12, about
+1 pA a node.
+
+Column latches released at the operating point
+----------------------------------------------
+
+The margins and weak-write columns set their cells by .nodeset, which is let go
+at the operating point, so Q and QB started near 0.43 V and settled by their
+mismatch. They are set by .ic now.
+
+Margin runs dominated by start-up and small steps
+-------------------------------------------------
+
+A margin sample took about 12 s of ngspice time: the transient's largest step
+was its 5 ps print step, each of the six sweeps restarted the whole column's
+operating point with gmin stepping, and two post-processing processes each
+started NumPy with its full thread pool. The transient now steps at up to 200 ps,
+the column is switched off during the sweeps, the sweeps step 10 mV (wsnm_v moved
+by 0.6 mV and hold_snm_v by 2.1 mV at most on 10 samples), and one post-processing
+process runs with one BLAS thread. A sample takes about 6 s.
+
+A real write leaves the bitline near ground
+-------------------------------------------
+
+The write level from a real write of the far cell is about -0.04 V, against
+-0.15 V with every WL low (sf_cold, -40 C, 0.9 V), not a third shallower as the
+plan expected. The far cell flips in the first WL cycle, before AST, and once the
+plate falls its pull-down and access device pull the floating NBL back towards
+ground within about 0.3 ns. The write butterflies take this level, and the
+assisted write margin falls from 0.44 to 0.40 V at tt. Not mended, because the
+write margin rows still hold with a wide margin; the boost sweep in
+doc/boost_sweep.rst records it.
