@@ -18,7 +18,12 @@ Whole macro with the mapped sequencer, whole test sequence
 .save v(xmacro.xcore.sl8) v(xmacro.xcore.sl9) v(xmacro.xcore.sl10) v(xmacro.xcore.sl11) v(xmacro.xcore.sl12) v(xmacro.xcore.sl13) v(xmacro.xcore.sl14) v(xmacro.xcore.sl15)
 .save v(xmacro.xcore.slb0) v(xmacro.xcore.slb1) v(xmacro.xcore.slb2) v(xmacro.xcore.slb3) v(xmacro.xcore.slb4) v(xmacro.xcore.slb5) v(xmacro.xcore.slb6) v(xmacro.xcore.slb7)
 .save v(xmacro.xcore.slb8) v(xmacro.xcore.slb9) v(xmacro.xcore.slb10) v(xmacro.xcore.slb11) v(xmacro.xcore.slb12) v(xmacro.xcore.slb13) v(xmacro.xcore.slb14) v(xmacro.xcore.slb15)
-.tran 0.25n {tstop}
+* The run starts from the cells' .ic states without an operating point.
+.tran 0.25n {tstop} uic
+
+* The charge tolerance is ten times the default, which saves about a fifth of
+* the time steps. This deck only counts errors and stray pulses.
+.option chgtol=1e-13 abstol=1e-10
 
 * XSPICE devices make ngspice cut the truncation tolerance from 7 to 1, which
 * about doubled the time steps of the mapped sequencer's cells. xtrtol puts

@@ -18,7 +18,8 @@ vdd vdd 0 {vdd}
 * the standby bench's, at least 40 ns after the clock has stopped.
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(step1)
 .save i(vcells) i(vwordline) i(vsearchline) i(vsense) i(vwrite) i(vsequencer)
-.tran 0.25n {tstop}
+* The run starts from the cells' .ic states without an operating point.
+.tran 0.25n {tstop} uic
 
 .control
 set xtrtol=7

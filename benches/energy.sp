@@ -27,7 +27,8 @@ Search energy, every entry a one-bit miss
 .save v(xmacro.xcore.ml13)
 .save v(xmacro.xcore.ml14)
 .save v(xmacro.xcore.ml15)
-.tran 0.25n {tstop}
+* The run starts from the cells' .ic states without an operating point.
+.tran 0.25n {tstop} uic
 
 * MEASURED SEARCH
 * The window opens with the precharge that restores the previous search's

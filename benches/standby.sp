@@ -11,7 +11,8 @@ Standby current of the whole macro, clock stopped
 .include cells_checkerboard.inc
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) i(vdd)
-.tran 0.25n {tstop}
+* The run starts from the cells' .ic states without an operating point.
+.tran 0.25n {tstop} uic
 
 * STANDBY WINDOW
 * The last 40 ns of the run, at least 40 ns after the clock stopped.

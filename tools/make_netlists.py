@@ -195,9 +195,9 @@ START_WORDS = {
 
 
 def cell_states(name):
-    # .ic rather than .nodeset, because a nodeset is let go at the operating
-    # point and leaves the 256 latches metastable, which costs the transient
-    # a great many Newton iterations.
+    # The full-macro decks start their transient from these states (uic) with
+    # reset asserted. Their operating point needed gmin stepping, about three
+    # CPU minutes, and left every latch that nothing set at its metastable point.
     lines = [NOTE, f"* Stored words of the full array at the start: {name}"]
     for entry, word in enumerate(START_WORDS[name]):
         for bit in range(BITS):

@@ -149,10 +149,11 @@
   endtask
 
   // A marked search starts only after every earlier valid, so that the only
-  // valid in its window is its own.
+  // valid in its window is its own. Only the search bench measures windows,
+  // so the other programs run their searches back to back unmarked.
   task automatic search(input logic [15:0] search_key);
     logic [1:0] code;
-    code = search_code(search_key);
+    code = (Program == ProgramSearch) ? search_code(search_key) : 2'd0;
     if (code != 2'd0) drain();
     search_as(search_key, code);
   endtask
