@@ -9,7 +9,7 @@ timing=$root/build/sta
 simulate() {
     local name=$1
     (cd "$run" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "search: ngspice failed on $name, see $run/$name.log" >&2; exit 1; }
-    if grep -qiE '^(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector' "$run/$name.log"; then
+    if grep -qiE '^(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector|non-existent node' "$run/$name.log"; then
         echo "search: $name did not run cleanly, see $run/$name.log" >&2
         exit 1
     fi
@@ -28,6 +28,22 @@ simulate ports
 grep -E '^c_load_\w+ *= ' "$run/ports.log" | awk '{print ".param " $1 "=" $3}' > "$run/cell_loads.inc"
 [ "$(wc -l < "$run/cell_loads.inc")" -eq 6 ] || { echo "search: the port probe gave no six capacitances" >&2; exit 1; }
 
+# CELL START STATES
+# Entries 15, 14, 1 and 0 start in the inverse of their first write, so that
+# the first write flips every cell. The bit-0 cells of entries 2 to 13 are
+# never written, so they keep their start, Q high on BL, whose access device
+# leaks most into the boosted bitline. Without these the operating point
+# needs gmin stepping and can leave cells metastable.
+for entry in 15 14 1 0; do
+    for bit in $(seq 0 15); do
+        if (( (entry + bit) % 2 == 0 )); then q='{vdd}' qb=0; else q=0 qb='{vdd}'; fi
+        echo ".ic v(xcore.xcell_${entry}_${bit}.q)=$q v(xcore.xcell_${entry}_${bit}.qb)=$qb"
+    done
+done > "$run/cell_states.inc"
+for entry in $(seq 2 13); do
+    echo ".ic v(xcore.xcell_${entry}_0.q)={vdd} v(xcore.xcell_${entry}_0.qb)=0"
+done >> "$run/cell_states.inc"
+
 # CRITICAL PATH
 ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
 {
@@ -40,6 +56,7 @@ ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
     echo ".include $root/spice/cam_critical.sp"
     echo ".include $root/benches/sequencer.inc"
     echo ".include $timing/stages.inc"
+    echo ".include $run/cell_states.inc"
     sed "s|\$ROOT|$root|g" benches/search.sp
     echo ".end"
 } > "$run/search.sp"
@@ -53,4 +70,4 @@ printf 'errors = %.0f\n' "$errors"
 setup_ns=$(awk '$1 == "setup_ns" && $2 == "=" {print $3}' "$timing/capture.txt")
 [ -n "$setup_ns" ] || { echo "search: no capture setup in $timing/capture.txt" >&2; exit 1; }
 setup_ns=$(awk -v setup="$setup_ns" -v vdd="$SIGNOFF_VDD" 'BEGIN {print (vdd < 1.0 ? 1.5 : 1.0) * setup}')
-python3 measure/search.py "$run/search_wave.txt" --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns"
+python3 measure/search.py "$run/search_wave.txt" --clock "$run/search_clock.txt" --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns"

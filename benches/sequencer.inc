@@ -62,7 +62,9 @@ aout_dac [ dig_row_low3 dig_row_low2 dig_row_low1 dig_row_low0 dig_row_high3 dig
 + seq_dac
 
 * PROBES
-aprobe_dac [ dig_clk dig_step0 dig_step1 dig_done dig_err0 dig_err1 dig_err2 dig_err3 dig_err4
+* The clock has no bridge, because every bridge edge is a breakpoint and
+* costs the run a few steps. The measurement reads dig_clk from eprint.
+aprobe_dac [ dig_step0 dig_step1 dig_done dig_err0 dig_err1 dig_err2 dig_err3 dig_err4
 + dig_err5 dig_err6 dig_err7 ]
-+ [ clk step0 step1 done err0 err1 err2 err3 err4 err5 err6 err7 ]
++ [ step0 step1 done err0 err1 err2 err3 err4 err5 err6 err7 ]
 + seq_dac

@@ -1,12 +1,13 @@
 import numpy as np
 
-from waveform import MeasureError, Parser, between, crossings, figure, minimum_between, read_table, run
+from waveform import MeasureError, Parser, between, crossings, figure, is_number, minimum_between, read_table, run
 
 BITS = 16
 ENTRIES = 16
 FULL_MATCH = 1
 ONE_BIT_MISS = 2
 NANOSECOND = 1e-9
+CLOCK_NODE = "dig_clk"
 
 
 # WAVEFORM
@@ -20,8 +21,8 @@ def column_key(name):
 
 def required_columns():
     lines = [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(BITS)]
-    misses = [f"missin{entry}" for entry in range(ENTRIES)]
-    return ["clk", "step0", "step1", "valid", "match15", "ml15"] + lines + misses
+    misses = [f"miss{entry}" for entry in range(ENTRIES)]
+    return ["step0", "step1", "valid", "match15", "ml15"] + lines + misses
 
 
 def read_waveform(path):
@@ -45,6 +46,52 @@ def read_waveform(path):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return time, {key: data[:, index[key]] for key in required_columns()}
+
+
+# CLOCK EVENTS
+# The strobe clock is read from ngspice's eprint table of the digital clock
+# node, so the clock needs no bridge of its own in the deck.
+
+def read_clock(path):
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle.read().splitlines()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text table")
+    if "Time or Step" not in lines:
+        raise MeasureError(f"{path} holds no event table")
+
+    position = lines.index("Time or Step") + 1
+    names = []
+    while position < len(lines) and lines[position]:
+        names.append(lines[position])
+        position += 1
+    if names != [CLOCK_NODE]:
+        raise MeasureError(f"{path}: event table of {' '.join(names) or 'no node'}, expected {CLOCK_NODE}")
+
+    events = []
+    for number in range(position, len(lines)):
+        line = lines[number]
+        if line.startswith("****"):
+            break
+        if not line:
+            continue
+        tokens = line.split()
+        if len(tokens) != 2 or not is_number(tokens[0]) or tokens[1] not in ("0s", "1s"):
+            raise MeasureError(f"{path} line {number + 1}: {line!r} is not a time and a strong 0 or 1")
+        events.append((float(tokens[0]), tokens[1][0]))
+    else:
+        raise MeasureError(f"{path} ends inside its event table")
+    if not events:
+        raise MeasureError(f"{path}: the event table is empty")
+
+    times = np.array([time for time, _ in events])
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return np.array([time for (time, state), (_, before) in zip(events[1:], events[:-1])
+                     if state == "1" and before == "0"])
 
 
 def code_windows(time, signals, half):
@@ -76,17 +123,17 @@ def describe(start):
     return f"window at {start / NANOSECOND:.4g} ns"
 
 
-def measure(time, signals, vdd, setup):
+def measure(time, signals, clock_rises, vdd, setup):
     half = vdd / 2
-    clock_rises = crossings(time, signals["clk"], half, "rise")
     valid_rises = crossings(time, signals["valid"], half, "rise")
     match_crossings = crossings(time, signals["match15"], half)
     line_rises = [np.sort(np.concatenate([crossings(time, signals[f"{kind}{bit}"], half, "rise")
                                           for kind in ("sl", "slb")])) for bit in range(BITS)]
-    miss_crossings = [crossings(time, signals[f"missin{entry}"], half) for entry in range(ENTRIES)]
+    miss_crossings = [crossings(time, signals[f"miss{entry}"], half) for entry in range(ENTRIES)]
+    critical_rises = crossings(time, signals[f"miss{ENTRIES - 1}"], half, "rise")
 
     if len(clock_rises) < 2:
-        raise MeasureError("found fewer than two clk rises")
+        raise MeasureError(f"found fewer than two {CLOCK_NODE} rises")
     period = np.median(np.diff(clock_rises))
     windows = split_searches(code_windows(time, signals, half), valid_rises, period / 4)
     count = sum(code == ONE_BIT_MISS for code, _, _ in windows)
@@ -105,11 +152,12 @@ def measure(time, signals, vdd, setup):
             raise MeasureError(f"no VALID rise in the {describe(start)}")
         clocks = between(clock_rises, start, valid[0])
         if not clocks.size:
-            raise MeasureError(f"no clk rise before VALID in the {describe(start)}")
+            raise MeasureError(f"no {CLOCK_NODE} rise before VALID in the {describe(start)}")
         searches.append((code, start, stop, valid[0], clocks[-1]))
 
-    # Search time
+    # Search time and evaluate time
     delays = []
+    evaluations = []
     misses = [search for search in searches if search[0] == ONE_BIT_MISS]
     for bit, (_, start, stop, valid, _) in enumerate(misses):
         line = between(line_rises[bit], start, stop)
@@ -118,8 +166,15 @@ def measure(time, signals, vdd, setup):
         match = between(match_crossings, start, stop)
         ready = max(valid, match[-1]) if match.size else valid
         delays.append(ready - line[0])
+        sense = between(critical_rises, line[0], stop)
+        if not sense.size:
+            raise MeasureError(f"no rise of miss{ENTRIES - 1} after the searchline edge in the {describe(start)}")
+        evaluations.append(sense[0] - line[0])
 
     # Strobe slack
+    # Taken at the sense outputs, not at the bench's buffered copies, because
+    # the capture setup from static timing starts at the sequencer's miss pins
+    # and already holds the inverter that reads them.
     slacks = []
     for _, start, _, _, strobe in searches:
         for entry in range(ENTRIES):
@@ -127,7 +182,7 @@ def measure(time, signals, vdd, setup):
             if settle.size:
                 slacks.append(strobe - settle[-1] - setup)
     if not slacks:
-        raise MeasureError("no missin crossing before any strobe edge")
+        raise MeasureError("no miss crossing before any strobe edge")
 
     # Matchline low
     lows = []
@@ -141,12 +196,13 @@ def measure(time, signals, vdd, setup):
             raise MeasureError(f"strobe edge precedes the searchline edge in the full-match {describe(start)}")
         lows.append(minimum_between(time, signals["ml15"], edges.min(), strobe))
 
-    return max(delays), min(slacks), min(lows)
+    return max(delays), max(evaluations), min(slacks), min(lows)
 
 
 def main(arguments):
     parser = Parser(prog="search.py")
     parser.add_argument("file")
+    parser.add_argument("--clock", required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--setup-ns", type=float, required=True)
     options = parser.parse_args(arguments)
@@ -154,8 +210,11 @@ def main(arguments):
         raise MeasureError(f"--vdd {options.vdd} is not positive")
 
     time, signals = read_waveform(options.file)
-    search_time, slack, low = measure(time, signals, options.vdd, options.setup_ns * NANOSECOND)
+    clock_rises = read_clock(options.clock)
+    search_time, evaluate_time, slack, low = measure(time, signals, clock_rises, options.vdd,
+                                                     options.setup_ns * NANOSECOND)
     return [figure("t_search_ns", search_time / NANOSECOND),
+            figure("t_evaluate_ns", evaluate_time / NANOSECOND),
             figure("strobe_slack_ns", slack / NANOSECOND),
             figure("ml_low_v", low)]
 

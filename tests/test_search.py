@@ -14,9 +14,11 @@ SETUP_NS = 0.1
 RAMP = 0.04  # ns, edges centred on their nominal time
 WINDOW = 3.0  # ns of a search, followed by one idle ns
 LINE_EDGE = 0.4  # ns into a window
-VALID_EDGE = 1.7  # ns into a window, launched by the clk rise at 1.5 ns
+VALID_EDGE = 1.7  # ns into a window, launched by the clock rise at 1.5 ns
 STROBE_EDGE = 1.5
 ML_DIP = 0.12  # V below VDD in the full-match window
+EVALUATE = 0.65  # ns from the searchline rise to the miss15 rise, as the other entries settle
+CLOCK_STOP = 100  # ns of clock events, past the end of every synthetic waveform
 
 
 # SYNTHETIC SEARCH BENCH
@@ -44,24 +46,24 @@ class Bench:
         return traces
 
 
-def build(delays=None, valid_edges=None, late_settle=None, full_matches=(0,), misses=16, unbroken=False):
-    # Delays run from the searchline rise to the match15 fall of each miss, and
-    # late_settle adds a missin glitch given as (search, entry, time in window).
-    # With unbroken, back-to-back searches of one code hold the code between them.
+def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, full_matches=(0,), misses=16,
+          unbroken=False):
+    # Delays run from the searchline rise to the match15 fall of each miss,
+    # evaluations from the searchline rise to the miss15 rise, and late_settle
+    # adds a miss glitch given as (search, entry, time in window). With
+    # unbroken, back-to-back searches of one code hold the code between them.
     delays = delays or [1.0] * misses
+    evaluations = evaluations or [EVALUATE] * misses
     valid_edges = valid_edges or [VALID_EDGE] * misses
     bench = Bench()
-    for name in ["clk", "step0", "step1", "ml15"] + [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(16)]:
+    for name in ["step0", "step1", "ml15"] + [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(16)]:
         bench.signal(name, 0.0)
-    for name in ["valid", "match15"] + [f"missin{entry}" for entry in range(16)]:
+    for name in ["valid", "match15"] + [f"miss{entry}" for entry in range(16)]:
         bench.signal(name, VDD if name in ("valid", "match15") else 0.0)
     bench.start["ml15"] = VDD
 
     codes = [1 if index in full_matches else 2 for index in range(len(full_matches) + misses)]
     stop = 2.0 + 4.0 * len(codes)
-    for cycle in range(int(stop) - 1):
-        bench.edge("clk", cycle + 0.5, VDD)
-        bench.edge("clk", cycle + 1.0, 0.0)
 
     bit = 0
     for index, code in enumerate(codes):
@@ -82,14 +84,17 @@ def build(delays=None, valid_edges=None, late_settle=None, full_matches=(0,), mi
             bench.edge(rising, start + LINE_EDGE + 0.01 * (line - lines[0]), VDD)
             bench.edge(rising, start + 2.8, 0.0)
 
-        # Miss inputs, settling before the strobe and resetting after it
+        # Sense outputs, settling before the strobe and resetting after it
         for entry in range(16):
-            bench.edge(f"missin{entry}", start + 0.6 + 0.03 * entry, VDD)
-            bench.edge(f"missin{entry}", start + 2.7, 0.0)
+            settle = 0.6 + 0.03 * entry
+            if entry == 15 and code == 2:
+                settle = LINE_EDGE + evaluations[bit]
+            bench.edge(f"miss{entry}", start + settle, VDD)
+            bench.edge(f"miss{entry}", start + 2.7, 0.0)
         if late_settle and late_settle[0] == index:
             _, entry, time = late_settle
-            bench.edge(f"missin{entry}", start + time - 0.1, 0.0)
-            bench.edge(f"missin{entry}", start + time, VDD)
+            bench.edge(f"miss{entry}", start + time - 0.1, 0.0)
+            bench.edge(f"miss{entry}", start + time, VDD)
 
         if code == 1:
             bench.edge("valid", start + VALID_EDGE, VDD)
@@ -119,8 +124,19 @@ def write_waveform(path, time, signals, style="{}", drop=()):
     np.savetxt(path, data, fmt="% .10e", header=header, comments="")
 
 
-def run_search(path):
-    command = [sys.executable, SCRIPT, path, "--vdd", str(VDD), "--setup-ns", str(SETUP_NS)]
+def clock_table(stop=CLOCK_STOP, node="dig_clk"):
+    # The eprint layout of ngspice, with the clock rising at every half nanosecond
+    rows = ["0.000000000e+00    0s"]
+    for cycle in range(int(stop)):
+        rows += [f"{(cycle + 0.5) * 1e-9:.9e}    1s", f"{(cycle + 1.0) * 1e-9:.9e}    0s"]
+    head = ["", "**** Results Data ****", "", "Time or Step", node, "", ""]
+    tail = ["", "", "", "**** Messages ****", "", "", "**** Statistics ****", "",
+            "Transient analysis timestep backups:        0", ""]
+    return "\n".join(head + rows + tail) + "\n"
+
+
+def run_search(path, clock):
+    command = [sys.executable, SCRIPT, path, "--clock", clock, "--vdd", str(VDD), "--setup-ns", str(SETUP_NS)]
     result = subprocess.run(command, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -133,19 +149,25 @@ class SearchCase(unittest.TestCase):
     def setUp(self):
         self.scratch = tempfile.TemporaryDirectory()
         self.path = os.path.join(self.scratch.name, "search.txt")
+        self.clock = os.path.join(self.scratch.name, "clock.txt")
+        self.write_clock(clock_table())
 
     def tearDown(self):
         self.scratch.cleanup()
 
+    def write_clock(self, text):
+        with open(self.clock, "w") as handle:
+            handle.write(text)
+
     def measure(self, style="v(xcore.{})", **options):
         time, signals = build(**options)
         write_waveform(self.path, time, signals, style)
-        result, figures = run_search(self.path)
+        result, figures = run_search(self.path, self.clock)
         self.assertEqual(result.returncode, 0, result.stderr)
         return figures
 
     def assertFails(self):
-        result, _ = run_search(self.path)
+        result, _ = run_search(self.path, self.clock)
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
         self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
@@ -158,8 +180,38 @@ class TestFigures(SearchCase):
     def test_known_delay(self):
         figures = self.measure(delays=[1.6] * 16)
         self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
+        self.assertAlmostEqual(figures["t_evaluate_ns"], EVALUATE, delta=1e-4)
         self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 0.6 - 0.03 * 15 - SETUP_NS, delta=1e-4)
         self.assertAlmostEqual(figures["ml_low_v"], VDD - ML_DIP, delta=1e-5)
+
+    def test_known_evaluate(self):
+        figures = self.measure(evaluations=[0.9] * 16)
+        self.assertAlmostEqual(figures["t_evaluate_ns"], 0.9, delta=1e-4)
+        self.assertAlmostEqual(figures["t_search_ns"], VALID_EDGE - LINE_EDGE, delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - LINE_EDGE - 0.9 - SETUP_NS, delta=1e-4)
+
+    def test_worst_evaluate_early(self):
+        evaluations = [0.5] * 16
+        evaluations[1] = 0.8
+        figures = self.measure(evaluations=evaluations)
+        self.assertAlmostEqual(figures["t_evaluate_ns"], 0.8, delta=1e-4)
+
+    def test_worst_evaluate_late(self):
+        evaluations = [0.5] * 16
+        evaluations[14] = 0.75
+        figures = self.measure(evaluations=evaluations)
+        self.assertAlmostEqual(figures["t_evaluate_ns"], 0.75, delta=1e-4)
+
+    def test_buffered_copies_ignored(self):
+        # A late crossing on a missin column must move neither figure.
+        time, signals = build()
+        late = np.where((time > 5.2e-9) & (time < 5.4e-9), 0.0, VDD)
+        extra = {f"missin{entry}": late for entry in range(16)}
+        write_waveform(self.path, time, {**signals, **extra}, "v({})")
+        result, figures = run_search(self.path, self.clock)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures["t_evaluate_ns"], EVALUATE, delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 0.6 - 0.03 * 15 - SETUP_NS, delta=1e-4)
 
     def test_unbroken_code(self):
         delays = [1.0] * 16
@@ -219,12 +271,12 @@ class TestFailures(SearchCase):
 
     def test_garbled_file(self):
         with open(self.path, "w") as handle:
-            handle.write("time v(clk)\n0.0 1.0\nnot a waveform\n")
+            handle.write("time v(step0)\n0.0 1.0\nnot a waveform\n")
         self.assertFails()
 
     def test_cut_off_file(self):
         self.path = os.path.join(ROOT, "tests", "cases", "search_cut_off.txt")
-        self.assertIn("columns", self.assertFails())
+        self.assertIn("line 8: 5 columns, expected 54", self.assertFails())
 
     def test_fifteen_misses(self):
         time, signals = build(misses=15)
@@ -233,8 +285,19 @@ class TestFailures(SearchCase):
 
     def test_missing_column(self):
         time, signals = build()
-        write_waveform(self.path, time, signals, drop=("missin9",))
-        self.assertIn("missin9", self.assertFails())
+        write_waveform(self.path, time, signals, drop=("miss9",))
+        self.assertIn("miss9", self.assertFails())
+
+    def test_missing_critical_sense(self):
+        time, signals = build()
+        write_waveform(self.path, time, signals, drop=("miss15",))
+        self.assertIn("miss15", self.assertFails())
+
+    def test_no_sense_rise(self):
+        time, signals = build()
+        signals["miss15"] = np.where((time > 28e-9) & (time < 32e-9), 0.0, signals["miss15"])
+        write_waveform(self.path, time, signals)
+        self.assertIn("miss15", self.assertFails())
 
     def test_no_full_match(self):
         time, signals = build(full_matches=())
@@ -247,6 +310,30 @@ class TestFailures(SearchCase):
         signals["slb4"] = np.zeros_like(time)
         write_waveform(self.path, time, signals)
         self.assertIn("sl4", self.assertFails())
+
+    def test_missing_clock(self):
+        time, signals = build()
+        write_waveform(self.path, time, signals)
+        os.remove(self.clock)
+        self.assertIn("clock.txt", self.assertFails())
+
+    def test_garbled_clock(self):
+        time, signals = build()
+        write_waveform(self.path, time, signals)
+        self.write_clock(clock_table().replace("1.500000000e-09    1s", "1.500000000e-09    Us"))
+        self.assertIn("strong 0 or 1", self.assertFails())
+
+    def test_wrong_clock_node(self):
+        time, signals = build()
+        write_waveform(self.path, time, signals)
+        self.write_clock(clock_table(node="dig_step0"))
+        self.assertIn("expected dig_clk", self.assertFails())
+
+    def test_cut_off_clock(self):
+        time, signals = build()
+        write_waveform(self.path, time, signals)
+        self.clock = os.path.join(ROOT, "tests", "cases", "clock_cut_off.txt")
+        self.assertIn("line 13", self.assertFails())
 
     def test_no_valid_edge(self):
         time, signals = build()

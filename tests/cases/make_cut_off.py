@@ -10,12 +10,21 @@ VDD = 0.9
 
 
 def search_case():
-    names = ["time", "v(clk)", "v(step0)", "v(step1)", "v(valid)", "v(match15)", "v(xcore.ml15)"]
+    names = ["time", "v(step0)", "v(step1)", "v(valid)", "v(match15)", "v(xcore.ml15)"]
     names += [f"v(xcore.{kind}{bit})" for kind in ("sl", "slb") for bit in range(16)]
-    names += [f"v(missin{entry})" for entry in range(16)]
+    names += [f"v(miss{entry})" for entry in range(16)]
     rows = [" ".join([f"{step * 0.25e-9:.10e}"] + ["0.0000000000e+00"] * (len(names) - 1)) for step in range(6)]
     text = " ".join(names) + "\n" + "\n".join(rows) + "\n" + rows[-1][:70] + "\n"
     (HERE / "search_cut_off.txt").write_text(text)
+
+
+def clock_case():
+    rows = ["0.000000000e+00    0s"]
+    for cycle in range(2):
+        rows += [f"{(cycle + 0.5) * 1e-9:.9e}    1s", f"{(cycle + 1.0) * 1e-9:.9e}    0s"]
+    head = ["", "**** Results Data ****", "", "Time or Step", "dig_clk", "", ""]
+    text = "\n".join(head + rows) + "\n" + rows[1][:9] + "\n"
+    (HERE / "clock_cut_off.txt").write_text(text)
 
 
 def pulses_case():
@@ -39,5 +48,6 @@ def hold_case():
 
 if __name__ == "__main__":
     search_case()
+    clock_case()
     pulses_case()
     hold_case()
