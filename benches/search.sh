@@ -29,11 +29,11 @@ grep -E '^c_load_\w+ *= ' "$run/ports.log" | awk '{print ".param " $1 "=" $3}' >
 [ "$(wc -l < "$run/cell_loads.inc")" -eq 6 ] || { echo "search: the port probe gave no six capacitances" >&2; exit 1; }
 
 # CELL START STATES
-# Entries 15, 14, 1 and 0 start in the inverse of their first write, so that
-# the first write flips every cell. The bit-0 cells of entries 2 to 13 are
-# never written, so they keep their start, Q high on BL, whose access device
-# leaks most into the boosted bitline. Without these the operating point
-# needs gmin stepping and can leave cells metastable.
+# Every cell gets a defined start, so that none is left metastable by the
+# operating point. Entries 15, 14, 1 and 0 start in the inverse of their
+# first write, so that the first write flips every cell. The bit-0 cells of
+# entries 2 to 13 are never written and keep their start, Q high on BL,
+# whose access device leaks most into the boosted bitline.
 for entry in 15 14 1 0; do
     for bit in $(seq 0 15); do
         if (( (entry + bit) % 2 == 0 )); then q='{vdd}' qb=0; else q=0 qb='{vdd}'; fi
