@@ -3,6 +3,7 @@ Whole macro with the mapped sequencer, whole test sequence
 .param range_fast=-1
 .include range.inc
 .param tstop={fast > 0.5 ? 560n : 700n}
+.csparam vdd_cs={vdd}
 
 .include ../spice/tobra_tag.sp
 .include ../build/synth/tobra_tag_ctrl.sp
@@ -21,15 +22,14 @@ Whole macro with the mapped sequencer, whole test sequence
 * The run starts from the cells' .ic states without an operating point.
 .tran 0.25n {tstop} uic
 
-* The charge tolerance is ten times the default, which saves about a fifth of
-* the time steps. This deck only counts errors and stray pulses.
-.option chgtol=1e-13 abstol=1e-10
-
 * XSPICE devices make ngspice cut the truncation tolerance from 7 to 1, which
 * about doubled the time steps of the mapped sequencer's cells. xtrtol puts
-* the default back.
+* the default back. The run stops once done rises, and a program that never
+* finishes runs to tstop and counts as 256 errors.
 .control
 set xtrtol=7
+let done_level = 0.75 * vdd_cs
+stop when v(done) > $&done_level
 run
 .include error_count.inc
 let errors = sequence_errors
