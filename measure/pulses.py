@@ -56,7 +56,14 @@ def overlaps(span, windows):
     return any(span[0] <= stop and start <= span[1] for start, stop in windows)
 
 
-def stray_pulses(time, signals, vdd):
+def stray_pulses(time, signals, vdd, start=0.0):
+    # The macro's contents are undefined until reset ends, so anything before
+    # start is left out.
+    keep = time >= start
+    if not keep.any():
+        raise MeasureError(f"the waveform ends before {start:.4g} s")
+    time = time[keep]
+    signals = {name: values[keep] for name, values in signals.items()}
     level = PULSE_LEVEL * vdd
     wl_windows = intervals(time, signals["wl_en"], vdd / 2)
     sl_windows = intervals(time, signals["sl_en"], vdd / 2)
@@ -84,12 +91,13 @@ def main(arguments):
     parser = Parser(prog="pulses.py")
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--after", type=float, default=0.0, help="end of reset, in seconds")
     options = parser.parse_args(arguments)
     if not options.vdd > 0:
         raise MeasureError(f"--vdd {options.vdd} is not positive")
 
     time, signals = read_waveform(options.file)
-    stray_wl, stray_sl, writes, searches = stray_pulses(time, signals, options.vdd)
+    stray_wl, stray_sl, writes, searches = stray_pulses(time, signals, options.vdd, options.after)
     if not writes or not searches:
         raise MeasureError(f"found {writes} wordline and {searches} searchline enable windows, expected both")
     return [figure("stray_wl_pulses", stray_wl), figure("stray_sl_pulses", stray_sl),

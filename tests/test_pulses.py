@@ -57,8 +57,11 @@ class Run:
         np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.6e")
 
 
-def measure(path, vdd=VDD):
-    result = subprocess.run([sys.executable, SCRIPT, path, "--vdd", str(vdd)], capture_output=True, text=True)
+def measure(path, vdd=VDD, after=None):
+    command = [sys.executable, SCRIPT, path, "--vdd", str(vdd)]
+    if after is not None:
+        command += ["--after", str(after)]
+    result = subprocess.run(command, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
@@ -119,6 +122,23 @@ class TestPulses(unittest.TestCase):
             result, figures = measure(self.path, vdd)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertEqual(figures["stray_wl_pulses"], expected)
+
+    def test_pulses_before_reset_ends_are_left_out(self):
+        # A power-up window with a wordline in it at 1 ns, and a stray
+        # searchline at 2.5 ns: both count from 0 s, neither from 3 ns.
+        self.run.add("wl_en", 1.0, 1.4)
+        self.run.add("wl5", 1.0, 1.4)
+        self.run.add("sl9", 2.5, 2.8)
+        self.run.write(self.path)
+        _, early = measure(self.path)
+        _, late = measure(self.path, after=3e-9)
+        self.assertEqual((early["wl_windows"], early["stray_sl_pulses"]), (3, 1))
+        self.assertEqual((late["wl_windows"], late["stray_sl_pulses"], late["stray_wl_pulses"]), (2, 0, 0))
+
+    def test_start_past_the_end_fails(self):
+        self.run.write(self.path)
+        result, _ = measure(self.path, after=1e-6)
+        self.assertNotEqual(result.returncode, 0)
 
     def test_missing_column_fails(self):
         self.run.write(self.path, drop="slb7")

@@ -100,8 +100,9 @@ def cell_table(counts):
     totals = Counter()
     for cell, count in counts.items():
         totals[kind(cell)] += count
-    plural = {"flop": "flops", "latch": "latches", "clock gate": "clock gates", "gate": "other gates"}
-    summary = ", ".join(f"{totals[name]} {plural[name]}" for name in plural)
+    names = {"flop": ("flop", "flops"), "latch": ("latch", "latches"),
+             "clock gate": ("clock gate", "clock gates"), "gate": ("other gate", "other gates")}
+    summary = ", ".join(f"{totals[name]} {names[name][totals[name] != 1]}" for name in names)
     return rows, totals, summary
 
 
