@@ -96,9 +96,24 @@ module tobra_tag_rtl (
   // done and errors probes change on clock and reach SPICE CosimDelay late.
   // Nonblocking assignments with an intra-assignment delay act as transport
   // delays.
+  // Each delay is rounded up to a LaunchGrid step and kept from going below
+  // zero. d_cosim lost one of two output edges that came 9 ps apart (pre_n
+  // and sl_en at ss, -40 C, 0.9 V), which left pre_n high through a whole
+  // search, and an output launched sooner than CosimDelay needs a negative
+  // delay, which Icarus never carries out. Rounding up makes the launches up
+  // to 50 ps late, on the pessimistic side of the strobe slack.
+  localparam real LaunchGrid = 0.05;
+
   real scale;
 
   assign scale = slow ? SlowFactor : 1.0;
+
+  function automatic real after_edge(input real launch);
+    real wait_time;
+    wait_time = scale * launch - CosimDelay;
+    if (wait_time <= 0.0) return 0.0;
+    return LaunchGrid * $ceil(wait_time / LaunchGrid - 1.0e-6);
+  endfunction
 
   initial begin
     row_low  = '0;
@@ -113,16 +128,16 @@ module tobra_tag_rtl (
     valid    = 1'b0;
   end
 
-  always @(row_low_int)  row_low  <= #(scale * LaunchRow - CosimDelay)   row_low_int;
-  always @(row_high_int) row_high <= #(scale * LaunchRow - CosimDelay)   row_high_int;
-  always @(wl_en_int)    wl_en    <= #(scale * LaunchWlEn - CosimDelay)  wl_en_int;
-  always @(d_int)        d        <= #(scale * LaunchData - CosimDelay)  d_int;
-  always @(sl_en_int)    sl_en    <= #(scale * LaunchSlEn - CosimDelay)  sl_en_int;
-  always @(pre_n_int)    pre_n    <= #(scale * LaunchPreN - CosimDelay)  pre_n_int;
-  always @(we_int)       we       <= #(scale * LaunchWe - CosimDelay)    we_int;
-  always @(ast_int)      ast      <= #(scale * LaunchAst - CosimDelay)   ast_int;
-  always @(match_int)    match15  <= #(scale * LaunchMatch - CosimDelay) match_int[15];
-  always @(valid_int)    valid    <= #(scale * LaunchValid - CosimDelay) valid_int;
+  always @(row_low_int)  row_low  <= #(after_edge(LaunchRow)) row_low_int;
+  always @(row_high_int) row_high <= #(after_edge(LaunchRow)) row_high_int;
+  always @(wl_en_int)    wl_en    <= #(after_edge(LaunchWlEn)) wl_en_int;
+  always @(d_int)        d        <= #(after_edge(LaunchData)) d_int;
+  always @(sl_en_int)    sl_en    <= #(after_edge(LaunchSlEn)) sl_en_int;
+  always @(pre_n_int)    pre_n    <= #(after_edge(LaunchPreN)) pre_n_int;
+  always @(we_int)       we       <= #(after_edge(LaunchWe)) we_int;
+  always @(ast_int)      ast      <= #(after_edge(LaunchAst)) ast_int;
+  always @(match_int)    match15  <= #(after_edge(LaunchMatch)) match_int[15];
+  always @(valid_int)    valid    <= #(after_edge(LaunchValid)) valid_int;
 
   // CLOCK AND RESET
   // Rising edges of clock fall on odd nanoseconds and reset ends at 4 ns.
