@@ -41,7 +41,7 @@ module tobra_tag_ctrl (
   logic        pre_n_q, sl_en_q, wl_en_q, we_q, ast_q, strobe;
   logic        range_fast_q;
   logic        idle, taken, take_search, take_write;
-  logic        load_clk, match_clk;
+  logic        load_gated, load_clk, match_clk;
   logic [3:0]  address;
 
   assign idle        = ~(precharging | pre_n_q | we_q);
@@ -107,12 +107,15 @@ module tobra_tag_ctrl (
   // addr and data must hold until that phase has ended, through the gate's
   // delay, which reaches 0.8 ns at ss, -40 C, 0.9 V. The searchlines of a
   // search taken at the strobe edge may pulse as the key changes under a
-  // falling sl_en, which lands in the next precharge.
+  // falling sl_en, which lands in the next precharge. The gate's own output
+  // is weak: on the 20 latch gates it rose to only 0.69 V in the 1 ns high
+  // phase at ss, -40 C, 0.9 V and no latch loaded, so a buffer drives them.
   tobra_tag_clock_gate load_gate (
     .clk       (clk),
     .enable    (taken),
-    .gated_clk (load_clk)
+    .gated_clk (load_gated)
   );
+  tobra_tag_buffer #(.Drive(4)) load_buffer (.a(load_gated), .y(load_clk));
 
   always_latch begin
     if (load_clk) begin

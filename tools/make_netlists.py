@@ -173,7 +173,10 @@ def macro_bench(split=False):
               "", "* INPUT PINS"]
     lines += wrap("ain_dac [", [f"dig_{name}" for name in inputs] + ["]"])
     lines += wrap("+ [", [f"{name}_bench" for name in inputs] + ["]"]) + ["+ pin_dac"]
-    lines += [f"x{name}_driver {name} {name}_bench vbench 0 sg13g2_buf_1" for name in inputs]
+    # CLK comes from a clock tree, so a leaf buffer drives it; a buf_1 on its
+    # 40 fF gave 1 ns edges at ss, -40 C, 0.9 V. The other pins see a buf_1.
+    lines += [f"x{name}_driver {name} {name}_bench vbench 0 "
+              + ("sg13g2_buf_8" if name == "clk" else "sg13g2_buf_1") for name in inputs]
     lines += ["", "* OUTPUT PINS"]
     lines += [f"x{name}_load {name}_seen {name} vbench 0 sg13g2_buf_1" for name in outputs]
     lines += wrap("aout_adc [", [f"{name}_seen" for name in outputs] + ["]"])
