@@ -18,7 +18,7 @@ PICTURES := doc/cam_cell.png doc/cam_array.png
 SPICE := $(wildcard spice/*.sp)
 LAUNCH := build/sta/launch.svh
 
-.PHONY: all netlists synth launch cosim layout layout-pictures unit signoff pending test demo sweep-boost clean
+.PHONY: all netlists synth launch cosim layout layout-pictures unit signoff pending test demo sweep-boost crossings clean
 
 all: netlists synth launch cosim layout
 
@@ -97,6 +97,11 @@ demo: all
 # About 1,300 margin samples, two at a time, so roughly an hour.
 sweep-boost:
 	$(PYTHON) tools/sweep_boost.py run
+
+# Eight whole-macro runs of 25 to 40 CPU-minutes each and 33 short ones, two
+# at a time, so about four hours. Outside CI, and signoff/ holds no part of it.
+crossings: all
+	$(PYTHON) tools/crossings.py run
 
 clean:
 	rm -rf build

@@ -1,0 +1,153 @@
+import os
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import crossings  # noqa: E402
+
+# SIGNOFF SIM OUTPUT
+# Lines in the form that signoff sim printed for a margins run of two samples.
+
+MARGINS_LOG = """$ signoff sim crossings/tobra_tag_crossings.toml margins --corner ss_cold_cap_wcs
+margins ss_cold_cap_wcs range_fast=0 temp=-40.0 vdd=0.9 mismatch: vbl_assist_v=-0.16953..-0.16908(sigma 0.000318), vbl_write_v=-0.065542..-0.056867(sigma 0.00613), wsnm_v=0.42151..0.43294(sigma 0.00808), hold_snm_v=0.38542..0.4005(sigma 0.0107)
+row write_margin, {write}: 0.0189196 (at most 0.166666) at ss_cold_cap_wcs temp=-40.0 vdd=0.9, sigma/mean of 2 samples
+row assist_level, {assist}: -0.1690831 V (at most -0.1) at ss_cold_cap_wcs temp=-40.0 vdd=0.9 sample 2; 2 values from -0.16953 to -0.16908
+row assist_depth, met on the schematic: -0.1695326 V (at least -0.3) at ss_cold_cap_wcs range_fast=0 temp=-40.0 vdd=0.9 sample 1
+Not a sign-off. Schematic of sg13g2_buf_1, wl_driver, write_driver; runs in build/crossings/x/spec
+crossings: exit {code}
+"""
+
+ARRAY_LOG = """$ signoff sim crossings/tobra_tag_crossings.toml array --corner ss_cold
+array ss_cold range_fast=0 temp=-40.0 vdd=0.9: errors=3, stray_wl_pulses=0, stray_sl_pulses=2
+row function_typical, missed on the schematic: 3 (at most 0) at ss_cold range_fast=0 temp=-40.0 vdd=0.9
+row quiet_wordlines, met on the schematic: 0 (at most 0) at ss_cold range_fast=0 temp=-40.0 vdd=0.9
+row quiet_searchlines, missed on the schematic: 2 (at most 0) at ss_cold range_fast=0 temp=-40.0 vdd=0.9
+crossings: exit 0
+"""
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.root = self.scratch.name
+        self.margins = crossings.Case(crossings.MACRO, "margins", "ss_cold_cap_wcs", 0.9, -40, 0, 2,
+                                      ("write_margin", "assist_level"), ("vbl_assist_v", "wsnm_v"))
+        self.array = crossings.Case(crossings.MACRO, "array", "ss_cold", 0.9, -40, 0,
+                                    rows=crossings.ARRAY_ROWS, figures=crossings.ARRAY_FIGURES)
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def write(self, case, text):
+        with open(crossings.log_path(case, self.root), "w") as handle:
+            handle.write(text)
+
+    def margins_log(self, write="met on the schematic", assist="met on the schematic", code=0):
+        return MARGINS_LOG.format(write=write, assist=assist, code=code)
+
+
+class TestCollect(Folder):
+    def test_known_figures(self):
+        self.write(self.margins, self.margins_log())
+        figures, rows = crossings.collect(self.margins, self.root)
+        self.assertEqual(figures["vbl_assist_v"], (-0.16953, -0.16908))
+        self.assertEqual(figures["hold_snm_v"], (0.38542, 0.4005))
+        self.assertEqual(sorted(rows), ["assist_level", "write_margin"])
+        self.assertEqual(rows["write_margin"][0], "met")
+
+    def test_single_run(self):
+        self.write(self.array, ARRAY_LOG)
+        figures, rows = crossings.collect(self.array, self.root)
+        self.assertEqual(figures["errors"], (3.0, 3.0))
+        self.assertEqual(figures["stray_sl_pulses"], (2.0, 2.0))
+        verdict, detail, _ = crossings.outcome(self.array, self.root)
+        self.assertEqual(verdict, "missed")
+        self.assertEqual(detail, "function_typical, quiet_searchlines")
+
+    def test_table(self):
+        self.write(self.margins, self.margins_log(assist="missed on the schematic"))
+        line = crossings.table([self.margins, self.array], self.root).splitlines()[3]
+        self.assertIn("vbl_assist_v=-0.1695..-0.1691", line)
+        self.assertIn("missed (assist_level)", line)
+        self.assertIn("not run", crossings.table([self.array], self.root))
+
+    def test_command(self):
+        command = self.margins.command("build/crossings")
+        self.assertEqual(command[:4], ["signoff", "sim", crossings.MACRO, "margins"])
+        self.assertIn("range_fast=0", command)
+        self.assertEqual(command[command.index("--samples") + 1], "2")
+        self.assertEqual(command[command.index("-j") + 1], "1")
+
+
+class TestVerdict(Folder):
+    # One row missed makes the case missed, whichever row it is.
+
+    def test_first_row_missed(self):
+        self.write(self.margins, self.margins_log(write="missed on the schematic"))
+        self.assertEqual(crossings.outcome(self.margins, self.root)[:2], ("missed", "write_margin"))
+
+    def test_second_row_missed(self):
+        self.write(self.margins, self.margins_log(assist="missed on the schematic"))
+        self.assertEqual(crossings.outcome(self.margins, self.root)[:2], ("missed", "assist_level"))
+
+    def test_all_met(self):
+        self.write(self.margins, self.margins_log())
+        self.assertEqual(crossings.outcome(self.margins, self.root)[:2], ("met", ""))
+
+    def test_not_measured(self):
+        self.write(self.margins, self.margins_log(assist="not measured"))
+        self.assertEqual(crossings.outcome(self.margins, self.root)[:2], ("missed", "assist_level"))
+
+
+class TestBadInput(Folder):
+    def test_missing_log(self):
+        with self.assertRaisesRegex(crossings.CrossingError, "cannot read"):
+            crossings.collect(self.margins, self.root)
+        self.assertEqual(crossings.outcome(self.margins, self.root)[0], "not run")
+
+    def test_broken_run(self):
+        line = next(line for line in ARRAY_LOG.splitlines() if line.startswith("array "))
+        broken = "array ss_cold range_fast=0.0 temp=-40.0 vdd=0.9: ngspice stopped: timestep too small; see run.log"
+        self.write(self.array, ARRAY_LOG.replace(line, broken))
+        with self.assertRaisesRegex(crossings.CrossingError, "cannot read the figure"):
+            crossings.collect(self.array, self.root)
+        self.assertEqual(crossings.outcome(self.array, self.root)[0], "failed to run")
+
+    def test_unfinished(self):
+        self.write(self.margins, self.margins_log().split("\nrow ")[0].split("\n")[0] + "\n")
+        with self.assertRaisesRegex(crossings.CrossingError, "no line of figures"):
+            crossings.collect(self.margins, self.root)
+        self.assertEqual(crossings.outcome(self.margins, self.root)[0], "failed to run")
+
+    def test_exit_code_not_taken(self):
+        self.write(self.margins, self.margins_log(code=1))
+        self.assertEqual(crossings.outcome(self.margins, self.root)[:2], ("met", ""))
+
+    def test_missing_figure(self):
+        self.write(self.margins, self.margins_log().replace("wsnm_v=", "wsnm_x="))
+        with self.assertRaisesRegex(crossings.CrossingError, "no wsnm_v"):
+            crossings.collect(self.margins, self.root)
+
+    def test_garbled_figure(self):
+        self.write(self.margins, self.margins_log().replace("wsnm_v=0.42151", "wsnm_v=x0.42151"))
+        with self.assertRaisesRegex(crossings.CrossingError, "cannot read the figure"):
+            crossings.collect(self.margins, self.root)
+
+    def test_missing_row(self):
+        log = "\n".join(line for line in self.margins_log().splitlines() if "row assist_level" not in line)
+        self.write(self.margins, log + "\n")
+        with self.assertRaisesRegex(crossings.CrossingError, "no verdict on row assist_level"):
+            crossings.collect(self.margins, self.root)
+
+    def test_several_conditions(self):
+        line = next(line for line in ARRAY_LOG.splitlines() if line.startswith("array "))
+        self.write(self.array, ARRAY_LOG.replace(line, line + "\n" + line.replace("vdd=0.9", "vdd=1.2")))
+        with self.assertRaisesRegex(crossings.CrossingError, "several conditions"):
+            crossings.collect(self.array, self.root)
+
+
+if __name__ == "__main__":
+    unittest.main()
