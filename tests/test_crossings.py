@@ -102,6 +102,28 @@ class TestVerdict(Folder):
         self.assertEqual(crossings.outcome(self.margins, self.root)[:2], ("missed", "assist_level"))
 
 
+class TestClaim(Folder):
+    def mark(self, owner):
+        with open(f"{self.root}/{self.array.name}.claim", "w") as handle:
+            handle.write(owner)
+
+    def test_live_owner(self):
+        self.mark(str(os.getppid()))
+        self.assertFalse(crossings.claim(self.array, self.root))
+
+    def test_stale_owner(self):
+        self.mark("4194999")
+        self.assertTrue(crossings.claim(self.array, self.root))
+
+    def test_garbled_mark(self):
+        self.mark("x")
+        self.assertTrue(crossings.claim(self.array, self.root))
+
+    def test_finished_case_is_not_run(self):
+        self.write(self.array, ARRAY_LOG)
+        self.assertEqual(crossings.simulate(self.array, self.root)[1], "finished by another driver")
+
+
 class TestBadInput(Folder):
     def test_missing_log(self):
         with self.assertRaisesRegex(crossings.CrossingError, "cannot read"):
@@ -110,9 +132,10 @@ class TestBadInput(Folder):
 
     def test_broken_run(self):
         line = next(line for line in ARRAY_LOG.splitlines() if line.startswith("array "))
-        broken = "array ss_cold range_fast=0.0 temp=-40.0 vdd=0.9: ngspice stopped: timestep too small; see run.log"
+        broken = ("array ss_cold range_fast=0.0 temp=-40.0 vdd=0.9: the command of bench array exited with 1: "
+                  "timestep too small; see run.log")
         self.write(self.array, ARRAY_LOG.replace(line, broken))
-        with self.assertRaisesRegex(crossings.CrossingError, "cannot read the figure"):
+        with self.assertRaisesRegex(crossings.CrossingError, "^broke: timestep too small$"):
             crossings.collect(self.array, self.root)
         self.assertEqual(crossings.outcome(self.array, self.root)[0], "failed to run")
 

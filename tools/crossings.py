@@ -109,15 +109,35 @@ def log_path(case, root):
     return os.path.join(root, case.name + ".log")
 
 
+def claim(case, root):
+    # Two drivers may share a folder. Each marks the case that it runs with
+    # its process number, and a mark whose process has gone is stale.
+    path = os.path.join(root, case.name + ".claim")
+    try:
+        with open(path) as handle:
+            owner = int(handle.read())
+        os.kill(owner, 0)
+        return False
+    except (OSError, ValueError):
+        pass
+    with open(path, "w") as handle:
+        handle.write(str(os.getpid()))
+    return True
+
+
 def simulate(case, root):
-    os.makedirs(root, exist_ok=True)
+    if finished(case, root):
+        return case, "finished by another driver"
+    if not claim(case, root):
+        return case, "taken by another driver"
     command = case.command(root)
     with open(log_path(case, root), "w") as log:
         log.write("$ " + " ".join(command) + "\n")
         log.flush()
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
         log.write(f"crossings: exit {result.returncode}\n")
-    return case, result.returncode
+    os.remove(os.path.join(root, case.name + ".claim"))
+    return case, f"exit {result.returncode}"
 
 
 def finished(case, root):
@@ -129,12 +149,13 @@ def finished(case, root):
 
 
 def run_all(chosen, root, again, lanes):
+    os.makedirs(root, exist_ok=True)
     # Longest first, so that the whole-macro runs share the two lanes from the start.
     waiting = [case for case in chosen if again or not finished(case, root)]
     order = sorted(waiting, key=lambda case: (case.bench != "array", case.bench != "search"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=lanes) as pool:
-        for case, code in pool.map(lambda case: simulate(case, root), order):
-            print(f"{case.name}: exit {code}", flush=True)
+        for case, outcome in pool.map(lambda case: simulate(case, root), order):
+            print(f"{case.name}: {outcome}", flush=True)
 
 
 # COLLECTION
@@ -151,7 +172,11 @@ def parse_log(text, bench):
         elif (match := FIGURE_LINE.match(line)) and match.group(1) == bench:
             if figures:
                 raise CrossingError("more than one line of figures; the run spanned several conditions")
-            for item in match.group(5).split(", "):
+            summary = match.group(5)
+            if not FIGURE.match(summary.split(", ")[0]):
+                reason = re.sub(r"^the command of bench \w+ exited with \d+: ", "", summary.split("; see ")[0])
+                raise CrossingError(f"broke: {reason}")
+            for item in summary.split(", "):
                 figure = FIGURE.match(item)
                 if not figure:
                     raise CrossingError(f"cannot read the figure {item!r}")

@@ -1,0 +1,95 @@
+Corner crossings
+================
+
+The locked corners tie each process corner to one end of the supply and of the
+temperature range, and they move the cap_cmim with its transistors (ss and sf with the
+small capacitor, ff and fs with the large one). The ranges in the specification allow
+more than that. Before the corners count as closed, each block's shortest bench is run
+once at the crossings: slow and cold at the bottom of the low range, fast and hot at low
+supply, the low range at its 1.08 V top, the fast range at its 1.08 V bottom with the
+transistor sequencer, and the boost capacitor against the opposite transistor corner.
+These runs are outside CI, and their results are kept here, failures too.
+
+How the runs are made
+---------------------
+
+``make crossings`` builds everything and runs ``python3 tools/crossings.py run``. Every
+case is one ``signoff sim`` of one bench at one corner, with vdd and temp set by
+``--at`` and range_fast set wherever the bench has it, on one core. The driver runs two
+cases at once, longest first, writes each one's output to ``build/crossings/NAME.log``
+and prints the table. ``python3 tools/crossings.py list`` prints every command, and
+``collect`` prints the table again from the logs. A finished case is not run again
+unless ``--again`` is given.
+
+The crossed capacitor corners are in ``crossings/tobra_tag_crossings.toml``, which
+includes the project configuration and adds four corners and one row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - cap_cmim
+     - res, hbt
+   * - ss_cold_cap_wcs
+     - ss
+     - wcs (large)
+     - wcs
+   * - sf_cold_cap_wcs
+     - sf
+     - wcs (large)
+     - wcs
+   * - ff_hot_cap_bcs
+     - ff
+     - bcs (small)
+     - bcs
+   * - fs_hot_cap_bcs
+     - fs
+     - bcs (small)
+     - bcs
+
+The added row, blocks_function, holds the split-supply bench's error count to 0. The
+file sits outside ``signoff/``, so CI never runs it, and ``signoff validate`` accepts
+it. The macro has no kit resistor, so the res corner moves nothing.
+
+A case is judged by the rows of the configurations that apply to it, as signoff sim
+printed them. signoff sim judges every row of a bench at the forced conditions, so a
+row that does not apply there (search_time_fast in the low range, for instance) is
+printed as missed and is not taken. A case that printed no figures failed to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Rows taken
+   * - array (whole macro, mapped sequencer as kit transistors)
+     - function_typical, quiet_wordlines, quiet_searchlines
+   * - search (critical path, sequencer as RTL)
+     - function, search_time_low, strobe_slack
+   * - margins at 0.9 V, RANGE low, 30 samples
+     - write_margin, write_margin_mean, hold_margin, hold_margin_mean, assist_level
+   * - margins at 1.08 V, RANGE low, 30 samples
+     - assist_depth, hold_margin_top, hold_margin_top_mean
+   * - weak_write
+     - weak_write
+   * - stack (cam_cell configuration)
+     - stack_current
+   * - matchline (cam_array configuration)
+     - matchline_capacitance
+   * - blocks
+     - blocks_function
+
+Results
+-------
+
+RESULTS_TABLE
+
+Failures
+--------
+
+FAILURES
+
+Not run
+-------
+
+NOT_RUN
