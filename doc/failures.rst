@@ -225,3 +225,48 @@ ground within about 0.3 ns. The write butterflies take this level, and the
 assisted write margin falls from 0.44 to 0.40 V at tt. Not mended, because the
 write margin rows still hold with a wide margin; the boost sweep in
 doc/boost_sweep.rst records it.
+
+Search bench over its CPU budget
+--------------------------------
+
+The first search bench on the critical path took about 9 CPU minutes a run. Two
+causes were found by reading ngspice's statistics: ngspice drops trtol to 1 as
+soon as XSPICE devices are present, and the clock kept stepping the idle core
+for the rest of the transient after the last search. The deck now restores the
+default with `set xtrtol=7` and stops when the program raises done, and the
+cells start from .ic states instead of writes to entries that hold no real cell.
+A run now takes about 4.3 to 5.4 CPU minutes, still over the 3-minute aim; the
+README's CPU table keeps the figure.
+
+Strobe slack read at the MATCH port
+-----------------------------------
+
+The first strobe slack was taken from MATCH, which changes only after the strobe,
+so it measured the latch and not the matchline. It is now taken from the sense
+outputs (the miss nodes before the sequencer's input buffers) to the strobe edge,
+with the MATCH latch setup from static timing subtracted.
+
+Co-simulation launches lost at ss, -40 C, 0.9 V
+-----------------------------------------------
+
+With launch delays from static timing, the search bench at ss, -40 C, 0.9 V
+reported every search wrong in the first CI run. Two edges were lost between
+Icarus and ngspice: pre_n and sl_en were launched 9 ps apart and d_cosim
+carried only one of them, which left pre_n high through a whole search, and
+VALID, whose launch is shorter than the 250 ps d_cosim delay, needed a negative
+delay, which Icarus never carries out. The launches are now rounded up to a
+50 ps grid and kept at zero or more, so they are up to 50 ps late, on the
+pessimistic side of the strobe slack. The same run then gave 0 errors,
+t_search 5.27 ns and strobe slack 2.91 ns.
+
+Data and address latches never opened at ss, -40 C, 0.9 V
+---------------------------------------------------------
+
+The first crossing run of the whole macro at ss, -40 C, 0.9 V in the low range
+(`make crossings`) counted 255 errors: every write went to entry 0 and every
+search compared the reset key. The 20 data and address latches never loaded.
+The kit clock gate (lgcp_1) drove their gates directly and rose to only 0.64 V
+of 0.9 V in the 1 ns high phase, and the bench's buf_1 on the 40 fF CLK pin
+added about 1 ns edges. With a buf_8 on CLK the gate still peaked at 0.69 V. A
+buf_4 now drives the 20 latch gates from the clock gate, and the macro benches
+drive CLK from a buf_8, as a clock-tree leaf would.
