@@ -238,13 +238,14 @@ cells start from .ic states instead of writes to entries that hold no real cell.
 A run now takes about 4.3 to 5.4 CPU minutes, still over the 3-minute aim; the
 README's CPU table keeps the figure.
 
-Strobe slack read at the MATCH port
------------------------------------
+Strobe slack read after the bench's buffers
+-------------------------------------------
 
-The first strobe slack was taken from MATCH, which changes only after the strobe,
-so it measured the latch and not the matchline. It is now taken from the sense
-outputs (the miss nodes before the sequencer's input buffers) to the strobe edge,
-with the MATCH latch setup from static timing subtracted.
+The first strobe slack was taken at the bench's buffered copies of the sense
+outputs. The capture setup from static timing starts at the sequencer's miss pins
+and already holds the inverter that reads them, so the bench's buffer delay was
+taken off the slack as well. The slack is now taken at the sense outputs
+themselves, less that setup.
 
 Co-simulation launches lost at ss, -40 C, 0.9 V
 -----------------------------------------------
