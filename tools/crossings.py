@@ -57,7 +57,7 @@ class Case:
 
 ARRAY_ROWS = ("function_typical", "quiet_wordlines", "quiet_searchlines")
 ARRAY_FIGURES = ("errors", "stray_wl_pulses", "stray_sl_pulses")
-SEARCH_FIGURES = ("errors", "t_search_ns", "strobe_slack_ns", "ml_low_v")
+SEARCH_FIGURES = ("errors", "t_search_ns", "t_evaluate_ns", "strobe_slack_ns", "ml_low_v")
 LOW_MARGIN_ROWS = ("write_margin", "write_margin_mean", "hold_margin", "hold_margin_mean", "assist_level")
 TOP_MARGIN_ROWS = ("assist_depth", "hold_margin_top", "hold_margin_top_mean")
 MARGIN_FIGURES = ("vbl_assist_v", "vbl_write_v", "wsnm_v", "hold_snm_v")

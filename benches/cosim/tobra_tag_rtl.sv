@@ -96,23 +96,28 @@ module tobra_tag_rtl (
   // done and errors probes change on clock and reach SPICE CosimDelay late.
   // Nonblocking assignments with an intra-assignment delay act as transport
   // delays.
-  // Each delay is rounded up to a LaunchGrid step and kept from going below
-  // zero. d_cosim lost one of two output edges that came 9 ps apart (pre_n
-  // and sl_en at ss, -40 C, 0.9 V), which left pre_n high through a whole
-  // search, and an output launched sooner than CosimDelay needs a negative
-  // delay, which Icarus never carries out. Rounding up makes the launches up
-  // to 50 ps late, on the pessimistic side of the strobe slack.
-  localparam real LaunchGrid = 0.05;
+  // Every output lands on a grid of absolute time as fine as the largest
+  // time step (250 ps), so that one SPICE step never holds two output times.
+  // As d_cosim's source reads, it stops Icarus at each output time and lets
+  // it run on only at the next step, so outputs 50 ps apart put Icarus a
+  // step further behind SPICE at each of them, and beyond CosimDelay it cuts
+  // the step back. With a 50 ps grid VALID went missing from 4 of 22
+  // searches at ss, -40 C, 0.9 V: Icarus raised it, SPICE never saw it.
+  // Edges 9 ps apart had lost pre_n before. An output launched sooner than CosimDelay leaves at
+  // once, since Icarus never carries out a negative delay. Rounding makes
+  // each launch up to 250 ps late, on the pessimistic side of t_search and
+  // of the strobe slack.
+  localparam real LaunchGrid = 0.25;
 
   real scale;
 
   assign scale = slow ? SlowFactor : 1.0;
 
   function automatic real after_edge(input real launch);
-    real wait_time;
-    wait_time = scale * launch - CosimDelay;
-    if (wait_time <= 0.0) return 0.0;
-    return LaunchGrid * $ceil(wait_time / LaunchGrid - 1.0e-6);
+    real now, leave;
+    now   = $realtime;
+    leave = now + ((scale * launch > CosimDelay) ? scale * launch - CosimDelay : 0.0);
+    return LaunchGrid * $ceil(leave / LaunchGrid - 1.0e-6) - now;
   endfunction
 
   initial begin
