@@ -260,6 +260,19 @@ delay, which Icarus never carries out. The launches are now rounded up to a
 pessimistic side of the strobe slack. The same run then gave 0 errors,
 t_search 5.27 ns and strobe slack 2.91 ns.
 
+Once the data latches had their buffer, the data and row launches moved, and the
+crossing run of the search bench at ss, -40 C, 0.9 V lost VALID in 4 of its 22
+searches: the Icarus log showed VALID rising at 265.15 ns, and SPICE never saw
+it. As d_cosim's source reads, it stops Icarus at each output time and lets it
+run on only at the next SPICE step, so outputs 50 ps apart put Icarus a step
+further behind at each, and past the d_cosim delay it cuts the step back. Every
+output now lands on a 250 ps grid of absolute time, as fine as the largest time
+step, so that one step never holds two output times. The launches are up to
+250 ps late: at ss, -40 C, 0.9 V the search then gave 0 errors, t_search
+5.33 ns and strobe slack 2.87 ns, and at tt, 1.08 V t_search 1.46 ns and strobe
+slack 0.48 ns, against 0.68 ns before (`signoff sim signoff/tobra_tag.toml search
+--corner tt --at vdd=1.08`).
+
 Data and address latches never opened at ss, -40 C, 0.9 V
 ---------------------------------------------------------
 
