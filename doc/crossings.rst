@@ -22,7 +22,7 @@ and prints the table. ``python3 tools/crossings.py list`` prints every command, 
 unless ``--again`` is given.
 
 The crossed capacitor corners are in ``crossings/tobra_tag_crossings.toml``, which
-includes the project configuration and adds four corners and one row:
+includes the record configuration (the project configuration and the split-supply blocks bench) and adds four corners and one row:
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,23 @@ RESULTS_TABLE
 Failures
 --------
 
-FAILURES
+Two crossing cases failed on their first run and were mended; both are in the design
+failures as well.
+
+- array at ss_cold, 0.9 V, -40 C, low range: 255 errors at commit d23d069. Every write
+  went to entry 0, because the kit clock gate drove the 20 data and address latch gates
+  itself and rose to only 0.64 V in the 1 ns high phase, and the bench's buf_1 on CLK
+  gave 1 ns edges. A buf_4 now drives the latch gates from the clock gate, and the macro
+  benches drive CLK from a buf_8. The case is kept in this list, so ``make crossings``
+  runs it again.
+- search at ss_cold, 0.9 V, -40 C: once the latch buffer moved the data and row launches,
+  VALID went missing between Icarus and ngspice in 4 of 22 searches. Every co-simulation
+  output now lands on a 250 ps grid of absolute time. This case also runs in CI.
+- The blocks case first named a bench that only the record configuration holds; the
+  crossing configuration now includes that one.
+
+The search cases at 1.08 V first broke on an output that needed a negative delay in the
+co-simulation (fixed before these runs, see the design failures).
 
 Not run
 -------

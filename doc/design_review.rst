@@ -116,9 +116,9 @@ it.
      - Standby with the sequencer as RTL leaves out the leakage of about 40 registers and
        their gates, several uA at ff, 125 C.
      - high
-     - The synthesised sequencer's idle leakage at the same corner is to be added to
-       i_standby_ua before the comparison.
-     - not built yet, listed as pending
+     - The standby bench runs the mapped sequencer as kit transistors, so its leakage
+       is in i_standby_ua (finding 12).
+     - standby bench, row standby_current; blocks bench for the sequencer's share
    * - R4
      - wsnm_v was undefined, and taking the larger lobe counts an unwritable cell, whose old
        state survives, as a good write.
@@ -163,7 +163,7 @@ it.
      - high
      - The mapped cell list is held to 48 storage elements with at most 16 flops before
        any simulation (tools/sequencer_netlist.py fails the build otherwise). It maps
-       to 11 flops, 36 latches, 1 clock gate and 41 other gates.
+       to 11 flops, 36 latches, 1 clock gate and 42 other gates.
      - build step, README cell list, row standby_current
    * - 17
      - Search energy with the sequencer: kit flops take about 20 fJ of clock energy a
@@ -189,12 +189,15 @@ it.
      - Enable gates inside the drivers, a kit buffer on each enable, the searchline enable
        and strobe flops on the clock itself, and launch delays and the MATCH setup from
        static timing of the mapped netlist into the core's measured port loads, written at
-       build time (tools/launch_delays.py).
+       build time (tools/launch_delays.py). The co-simulation rounds each launch up to
+       a 250 ps grid, so the slack is pessimistic by up to 250 ps: 0.19 ns at ss_cold,
+       1.08 V.
      - search bench, row strobe_slack; crossing runs of the transistor sequencer
+       (doc/crossings.rst)
    * - 20
      - CPU with the transistor sequencer, about 2,300 more transistors in each full-array
        run.
      - medium
-     - As 15. The mapped sequencer has 1,332 transistors. The planted standby fault runs
+     - As 15. The mapped sequencer has 1,336 transistors. The planted standby fault runs
        on the standby deck, which now idles after a single search.
      - CPU table in the README

@@ -150,8 +150,13 @@ def finished(case, root):
 
 def run_all(chosen, root, again, lanes):
     os.makedirs(root, exist_ok=True)
+    if again:
+        # A case run again starts without its old log, which would count as finished.
+        for case in chosen:
+            if os.path.exists(log_path(case, root)):
+                os.remove(log_path(case, root))
     # Longest first, so that the whole-macro runs share the two lanes from the start.
-    waiting = [case for case in chosen if again or not finished(case, root)]
+    waiting = [case for case in chosen if not finished(case, root)]
     order = sorted(waiting, key=lambda case: (case.bench != "array", case.bench != "search"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=lanes) as pool:
         for case, outcome in pool.map(lambda case: simulate(case, root), order):
