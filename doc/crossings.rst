@@ -19,7 +19,9 @@ case is one ``signoff sim`` of one bench at one corner, with vdd and temp set by
 cases at once, longest first, writes each one's output to ``build/crossings/NAME.log``
 and prints the table. ``python3 tools/crossings.py list`` prints every command, and
 ``collect`` prints the table again from the logs. A finished case is not run again
-unless ``--again`` is given.
+unless ``--again`` is given. The whole-macro runs at 125 C and at 1.08 V in the low range
+outlasted the array bench's one-hour time-out when four ran beside CI, so the crossing
+configuration doubles every time-out (``patience = 2``).
 
 The crossed capacitor corners are in ``crossings/tobra_tag_crossings.toml``, which
 includes the record configuration (the project configuration and the split-supply blocks bench) and adds four corners and one row:
@@ -108,4 +110,8 @@ co-simulation (fixed before these runs, see the design failures).
 Not run
 -------
 
-NOT_RUN
+Every case of the list above ran. Left out of the list: the retention bench, which holds
+no capacitor, driver or sequencer and which CI runs at -40 C and 125 C; and the margins
+bench at the locked corners, which CI runs at every corner and both temperatures. The
+search cases run the critical path with the RTL sequencer; the routed sequencer and its
+crossing runs come with the next issue.

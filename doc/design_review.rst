@@ -134,7 +134,8 @@ it.
      - One data register for key and word, data and MATCH in latches clocked only when
        they load, enables in the drivers' first stages, long output PMOS in the idle
        drivers. The standby bench runs the whole macro with the mapped sequencer as kit
-       transistors: 6.61 uA, of which the sequencer draws 3.15 uA.
+       transistors: 6.57 uA in the CI run of commit 1af503a, of which the sequencer draws
+       3.21 uA in the blocks bench at the same corner.
      - standby bench, row standby_current; blocks bench for the share of each block
    * - 13
      - Search time at 1.08 V is set by the clock edge that launches MATCH, so the row
@@ -172,7 +173,8 @@ it.
      - Latches for the two 16-bit registers, clocked once a search. The control flops
        are not clock gated: searches follow back to back, so a gate saves nothing in a
        search, and at ss, -40 C, 0.9 V its delay lost a request (see the design
-       failures). The MATCH latches hold miss, so no inverter switches on it. 4.84 pJ.
+       failures). The MATCH latches hold miss, so no inverter switches on it. 4.76 pJ in
+       the CI run of commit 1af503a.
      - energy bench with the mapped sequencer, row search_energy; blocks bench
    * - 18
      - d gated with wl_en dumps the high bitline's charge into the floating NBL before

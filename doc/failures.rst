@@ -283,4 +283,7 @@ The kit clock gate (lgcp_1) drove their gates directly and rose to only 0.64 V
 of 0.9 V in the 1 ns high phase, and the bench's buf_1 on the 40 fF CLK pin
 added about 1 ns edges. With a buf_8 on CLK the gate still peaked at 0.69 V. A
 buf_4 now drives the 20 latch gates from the clock gate, and the macro benches
-drive CLK from a buf_8, as a clock-tree leaf would.
+drive CLK from a buf_8, as a clock-tree leaf would. The same case then ran with 0
+errors and no stray wordline or searchline pulse (`python3 tools/crossings.py run
+--only 'array_ss_cold_0.9V*'`), and the search energy at tt fell from 4.84 to
+4.76 pJ with the sharper clock edges.
