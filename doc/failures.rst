@@ -286,4 +286,4 @@ buf_4 now drives the 20 latch gates from the clock gate, and the macro benches
 drive CLK from a buf_8, as a clock-tree leaf would. The same case then ran with 0
 errors and no stray wordline or searchline pulse (`python3 tools/crossings.py run
 --only 'array_ss_cold_0.9V*'`), and the search energy at tt fell from 4.84 to
-4.76 pJ with the sharper clock edges.
+4.76 pJ; which of the two changes saved it was not measured.
