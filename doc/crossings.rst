@@ -84,7 +84,61 @@ printed as missed and is not taken. A case that printed no figures failed to run
 Results
 -------
 
-RESULTS_TABLE
+Every case of the list met the rows taken. The table is the output of ``python3
+tools/crossings.py collect`` on 25 December 2026. The array, margins, weak_write, stack
+and matchline cases ran at commit 0076927; the search and blocks cases, and the three
+low-range arrays at 1.08 V (run again with the doubled time-out), ran at commit 1af503a.
+The design is the same in both: the commits between change only the search bench's
+co-simulation wrapper, the crossing driver and documents. Figures with two values are
+the least and greatest over the 30 samples. ml_low_v is the lowest level that the
+matchline of entry 15 reaches in a full-match search, from the searchline edge to the
+strobe, so a value near VDD means no droop.
+
+==========  ===============  =====  ======  =====  =======  =====  ============================================================================================================  ======
+Bench       Corner           VDD V  Temp C  RANGE  Samples  In CI  Figures                                                                                                       Result
+==========  ===============  =====  ======  =====  =======  =====  ============================================================================================================  ======
+array       ss_cold          0.9    -40     low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+array       sf_cold          0.9    -40     low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+array       ss_cold          1.08   -40     fast   1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+array       sf_cold          1.08   -40     fast   1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+array       ff_hot           1.08   125     low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+array       fs_hot           1.08   125     low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+array       ss_cold          1.08   -40     low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+array       ff_hot           0.9    125     low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0                                                                  met
+search      ss_cold          0.9    -40     low    1        yes    errors=0 t_search_ns=5.331 t_evaluate_ns=1.697 strobe_slack_ns=2.872 ml_low_v=0.9073                          met
+search      ff_hot           0.9    125     low    1        yes    errors=0 t_search_ns=5.636 t_evaluate_ns=0.7232 strobe_slack_ns=4.323 ml_low_v=0.9015                         met
+search      ss_cold          1.08   -40     low    1        no     errors=0 t_search_ns=5.407 t_evaluate_ns=0.8179 strobe_slack_ns=4.193 ml_low_v=1.085                          met
+search      sf_cold          1.08   -40     low    1        no     errors=0 t_search_ns=5.48 t_evaluate_ns=0.6355 strobe_slack_ns=4.448 ml_low_v=1.084                           met
+search      ff_hot           1.08   125     low    1        no     errors=0 t_search_ns=5.498 t_evaluate_ns=0.4878 strobe_slack_ns=4.684 ml_low_v=1.081                          met
+search      fs_hot           1.08   125     low    1        no     errors=0 t_search_ns=5.449 t_evaluate_ns=0.6169 strobe_slack_ns=4.495 ml_low_v=1.087                          met
+margins     ss_cold_cap_wcs  0.9    -40     low    30       no     vbl_assist_v=-0.1695..-0.1646 vbl_write_v=-0.06554..-0.05234 wsnm_v=0.4065..0.4484 hold_snm_v=0.3854..0.4082  met
+margins     ss_cold_cap_wcs  1.08   -40     low    30       no     vbl_assist_v=-0.2006..-0.1948 vbl_write_v=-0.03616..-0.02562 wsnm_v=0.4563..0.4981 hold_snm_v=0.4655..0.491   met
+margins     ss_cold_cap_wcs  0.9    125     low    30       no     vbl_assist_v=-0.163..-0.1591 vbl_write_v=-0.06841..-0.05861 wsnm_v=0.4121..0.4534 hold_snm_v=0.3561..0.3808   met
+margins     ss_cold_cap_wcs  1.08   125     low    30       no     vbl_assist_v=-0.1955..-0.1905 vbl_write_v=-0.05159..-0.04296 wsnm_v=0.4649..0.5112 hold_snm_v=0.4176..0.447   met
+margins     sf_cold_cap_wcs  0.9    -40     low    30       no     vbl_assist_v=-0.1672..-0.1632 vbl_write_v=-0.05795..-0.04522 wsnm_v=0.3594..0.4409 hold_snm_v=0.3512..0.3898  met
+margins     sf_cold_cap_wcs  1.08   -40     low    30       no     vbl_assist_v=-0.1983..-0.1936 vbl_write_v=-0.03148..-0.02217 wsnm_v=0.4475..0.5007 hold_snm_v=0.4283..0.4637  met
+margins     sf_cold_cap_wcs  0.9    125     low    30       no     vbl_assist_v=-0.1633..-0.159 vbl_write_v=-0.0615..-0.05185 wsnm_v=0.3858..0.4447 hold_snm_v=0.3293..0.36      met
+margins     sf_cold_cap_wcs  1.08   125     low    30       no     vbl_assist_v=-0.192..-0.187 vbl_write_v=-0.04698..-0.03919 wsnm_v=0.4552..0.5024 hold_snm_v=0.3961..0.4227    met
+margins     ff_hot_cap_bcs   0.9    -40     low    30       no     vbl_assist_v=-0.1476..-0.143 vbl_write_v=-0.03187..-0.02319 wsnm_v=0.3654..0.413 hold_snm_v=0.3579..0.3854    met
+margins     ff_hot_cap_bcs   1.08   -40     low    30       no     vbl_assist_v=-0.1768..-0.1716 vbl_write_v=-0.01808..-0.01301 wsnm_v=0.4376..0.4821 hold_snm_v=0.4176..0.4455  met
+margins     ff_hot_cap_bcs   0.9    125     low    30       no     vbl_assist_v=-0.1349..-0.1297 vbl_write_v=-0.03954..-0.03304 wsnm_v=0.3682..0.4118 hold_snm_v=0.3116..0.3397  met
+margins     ff_hot_cap_bcs   1.08   125     low    30       no     vbl_assist_v=-0.1546..-0.1479 vbl_write_v=-0.03145..-0.026 wsnm_v=0.4236..0.4762 hold_snm_v=0.363..0.3937     met
+margins     fs_hot_cap_bcs   0.9    -40     low    30       no     vbl_assist_v=-0.147..-0.1428 vbl_write_v=-0.03839..-0.02952 wsnm_v=0.3802..0.4287 hold_snm_v=0.358..0.3877    met
+margins     fs_hot_cap_bcs   1.08   -40     low    30       no     vbl_assist_v=-0.1737..-0.1697 vbl_write_v=-0.02095..-0.01534 wsnm_v=0.4308..0.4871 hold_snm_v=0.4289..0.4621  met
+margins     fs_hot_cap_bcs   0.9    125     low    30       no     vbl_assist_v=-0.1417..-0.136 vbl_write_v=-0.04561..-0.03803 wsnm_v=0.3857..0.4331 hold_snm_v=0.3202..0.3512   met
+margins     fs_hot_cap_bcs   1.08   125     low    30       no     vbl_assist_v=-0.1618..-0.1566 vbl_write_v=-0.03312..-0.02745 wsnm_v=0.4424..0.4928 hold_snm_v=0.3764..0.411   met
+weak_write  ss_cold          0.9    -40     low    1        yes    flip_v=0.9 nbl_low_v=-0.07904                                                                                 met
+weak_write  ff_hot           0.9    125     low    1        yes    flip_v=0.8999 nbl_low_v=-0.09845                                                                              met
+weak_write  ss_cold_cap_wcs  0.9    -40     low    1        no     flip_v=0.9 nbl_low_v=-0.09019                                                                                 met
+weak_write  sf_cold_cap_wcs  0.9    -40     low    1        no     flip_v=0.9 nbl_low_v=-0.09543                                                                                 met
+weak_write  ff_hot_cap_bcs   0.9    125     low    1        no     flip_v=0.8999 nbl_low_v=-0.08503                                                                              met
+weak_write  fs_hot_cap_bcs   0.9    125     low    1        no     flip_v=0.8999 nbl_low_v=-0.08022                                                                              met
+stack       ss_cold          0.9    -40     -      1        yes    i_stack_ua=22.51                                                                                              met
+stack       ff_hot           0.9    125     -      1        yes    i_stack_ua=46.26                                                                                              met
+matchline   ss_cold          0.9    -40     -      1        no     c_ml_ff=38.92                                                                                                 met
+matchline   ff_hot           0.9    125     -      1        no     c_ml_ff=40.9                                                                                                  met
+blocks      ss_cold          0.9    -40     low    1        no     errors=0 e_search_pj=3.127 i_standby_ua=0.05881                                                               met
+==========  ===============  =====  ======  =====  =======  =====  ============================================================================================================  ======
 
 Failures
 --------
