@@ -47,7 +47,8 @@ RANGE must change, and VDD may cross 1.08 V, only while the macro is idle.
 ## Results
 
 Every figure below comes from the CI run of commit 1af503a on a clean clone with an
-empty HOME (`.ci/run`, 25 December 2026), which ended `SIGNOFF OPEN`: every row built so
+empty HOME (`.ci/run`, 25 December 2026), repeated at commit 976429f with the same
+figures; both ended `SIGNOFF OPEN`, exit 0: every row built so
 far is met, and only the next issue's parts are pending (the model, the logic bench and
 reset test, the routed sequencer, the second circuit fault, the logic fault and the
 datasheet; see `signoff/pending`). It is not signed off. Where the figures come from:
@@ -183,7 +184,33 @@ sequencer at ss_cold and sf_cold at 0.9 V and in the fast range at 1.08 V, and i
 range at 1.08 V. Outside CI; every result, the two cases that failed first and their
 fixes are in doc/crossings.rst.
 
-CPU_PLACEHOLDER
+## CPU
+
+Measured in the CI run of commit 976429f on a clean clone with an empty HOME
+(`/usr/bin/time -v bash .ci/run`, 25 December 2026, 8 cores): 205 CPU-minutes (12,258 s
+user and 67 s system) and 50.5 minutes of wall time, exit 0. For its first 30 minutes
+three crossing runs shared the machine. The issue's aim is 150 CPU-minutes and its
+ceiling 200, so the ceiling is missed by 5 CPU-minutes, and the aim by 55. Per bench,
+from the CPU time of every process under the clone, sampled every 2 s from /proc during
+that run (a process's last 2 s are not seen, so these add up to 195 minutes):
+
+| Bench | Netlist | CPU minutes a run | Runs in CI | CPU minutes |
+| --- | --- | --- | --- | --- |
+| array | whole macro, 4,744 transistors (core 3,408 with the extracted cells, sequencer 1,336) | 40.2 | 2 | 80.4 |
+| search | critical path, RTL sequencer | 5.0 (5.7 at most) | 15 | 74.4 |
+| margins | one column, 30 samples a corner | 0.07 | 420 | 29.3 |
+| energy | whole macro | 3.1 | 1 | 3.1 |
+| standby | whole macro | 2.5 | 1 | 2.5 |
+| planted standby fault | whole macro, idle deck | 2.2 | 1 | 2.2 |
+| cam_array matchline, layout rules, DRC, LVS, extraction | drawn array | | | 1.5 |
+| weak_write, retention | one column, one cell | 0.03, under 0.01 | 10, 60 | 0.3 |
+| build, unit tests, static timing | | | | 1.2 |
+
+The search bench misses its aim of 3 CPU-minutes a run: after the cut to the four full
+entries, trtol restored and the stop at done, it takes 5 minutes; where its time goes
+was not profiled. The two whole-macro array runs are 39% of the total. Both are left
+open; two levers not tried here are a shorter program on the full array and fewer time
+steps between the clock edges.
 
 ## Commands
 
