@@ -158,8 +158,9 @@ it.
      - high
      - Search bench writes only its four full entries, margin runs halved, energy and
        standby benches start from stored words, full-macro decks restore trtol.
-     - CPU table in the README, from a clean-clone CI run: 205 CPU-minutes, over the
-       200-minute ceiling; the search bench takes 5 CPU-minutes a run, not 3. Not met.
+     - CPU table in the README, from clean-clone CI runs: 189 CPU-minutes alone on the
+       machine, within the 200-minute ceiling and over the 150 aim; the search bench
+       takes 5 CPU-minutes a run, not 3. The aim is not met.
    * - 16
      - A sequencer of 48 flops still misses standby by 0.4 to 1.3 uA.
      - high

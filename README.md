@@ -47,7 +47,7 @@ RANGE must change, and VDD may cross 1.08 V, only while the macro is idle.
 ## Results
 
 Every figure below comes from the CI run of commit 1af503a on a clean clone with an
-empty HOME (`.ci/run`, 25 December 2026), repeated at commit 976429f with the same
+empty HOME (`.ci/run`, 25 December 2026), repeated at commits 976429f and 95edc51 with the same
 figures; both ended `SIGNOFF OPEN`, exit 0: every row built so
 far is met, and the rows pending are the next issue's parts (the model, the logic bench
 and reset test, the routed sequencer, the second circuit fault, the logic fault and the
@@ -188,13 +188,14 @@ fixes are in doc/crossings.rst.
 
 ## CPU
 
-Measured in the CI run of commit 976429f on a clean clone with an empty HOME
-(`/usr/bin/time -v bash .ci/run`, 25 December 2026, 8 cores): 205 CPU-minutes (12,258 s
-user and 67 s system) and 50.5 minutes of wall time, exit 0. For its first 30 minutes
-three crossing runs shared the machine. The issue's aim is 150 CPU-minutes and its
-ceiling 200, so the ceiling is missed by 5 CPU-minutes, and the aim by 55. Per bench,
-from the CPU time of every process under the clone, sampled every 2 s from /proc during
-that run (a process's last 2 s are not seen, so these add up to 195 minutes):
+Measured on clean clones with an empty HOME (`/usr/bin/time -v bash .ci/run`, 25
+December 2026, 8 cores), exit 0 each time. At commit 95edc51, alone on the machine:
+189 CPU-minutes (11,304 s user and 62 s system) and 42.5 minutes of wall time. At commit
+976429f, with three crossing runs beside it for its first 30 minutes: 205 CPU-minutes
+and 50.5 minutes. The issue's aim is 150 CPU-minutes and its ceiling 200: the quiet run
+is within the ceiling and misses the aim by 39 minutes. Per bench, from the CPU time of
+every process under the clone in the 976429f run, sampled every 2 s from /proc (a
+process's last 2 s are not seen, so these add up to 195 minutes):
 
 | Bench | Netlist | CPU minutes a run | Runs in CI | CPU minutes |
 | --- | --- | --- | --- | --- |
