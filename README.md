@@ -47,9 +47,8 @@ RANGE must change, and VDD may cross 1.08 V, only while the macro is idle.
 ## Results
 
 Every figure below comes from the CI run of commit 1af503a on a clean clone with an
-empty HOME (`.ci/run`, 25 December 2026), repeated at commits 976429f and 95edc51 with the same
-figures; both ended `SIGNOFF OPEN`, exit 0: every row built so
-far is met, and the rows pending are the next issue's parts (the model, the logic bench
+empty HOME (`.ci/run`, 25 December 2026), repeated at commits 976429f and 95edc51 with
+the same figures; each ended `SIGNOFF OPEN`, exit 0: every row built so far is met, and the rows pending are the next issue's parts (the model, the logic bench
 and reset test, the routed sequencer, the second circuit fault, the logic fault and the
 datasheet). `signoff/pending` also lists four of the plan's figures that are missed: the
 CI's CPU, the search bench's CPU, the sequencer's energy budget and the periphery's
