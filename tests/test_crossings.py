@@ -119,6 +119,12 @@ class TestClaim(Folder):
         self.mark("x")
         self.assertTrue(crossings.claim(self.array, self.root))
 
+    def test_again_keeps_a_running_case(self):
+        self.write(self.array, "$ signoff sim ...\n")
+        self.mark(str(os.getppid()))
+        crossings.run_all([self.array], self.root, again=True, lanes=1)
+        self.assertTrue(os.path.exists(crossings.log_path(self.array, self.root)))
+
     def test_finished_case_is_not_run(self):
         self.write(self.array, ARRAY_LOG)
         self.assertEqual(crossings.simulate(self.array, self.root)[1], "finished by another driver")

@@ -109,18 +109,26 @@ def log_path(case, root):
     return os.path.join(root, case.name + ".log")
 
 
-def claim(case, root):
+def claim_path(case, root):
+    return os.path.join(root, case.name + ".claim")
+
+
+def taken(case, root):
     # Two drivers may share a folder. Each marks the case that it runs with
     # its process number, and a mark whose process has gone is stale.
-    path = os.path.join(root, case.name + ".claim")
     try:
-        with open(path) as handle:
+        with open(claim_path(case, root)) as handle:
             owner = int(handle.read())
         os.kill(owner, 0)
-        return False
+        return True
     except (OSError, ValueError):
-        pass
-    with open(path, "w") as handle:
+        return False
+
+
+def claim(case, root):
+    if taken(case, root):
+        return False
+    with open(claim_path(case, root), "w") as handle:
         handle.write(str(os.getpid()))
     return True
 
@@ -136,7 +144,7 @@ def simulate(case, root):
         log.flush()
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
         log.write(f"crossings: exit {result.returncode}\n")
-    os.remove(os.path.join(root, case.name + ".claim"))
+    os.remove(claim_path(case, root))
     return case, f"exit {result.returncode}"
 
 
@@ -151,9 +159,10 @@ def finished(case, root):
 def run_all(chosen, root, again, lanes):
     os.makedirs(root, exist_ok=True)
     if again:
-        # A case run again starts without its old log, which would count as finished.
+        # A case run again starts without its old log, which would count as
+        # finished. The log of a case that another driver is running stays.
         for case in chosen:
-            if os.path.exists(log_path(case, root)):
+            if os.path.exists(log_path(case, root)) and not taken(case, root):
                 os.remove(log_path(case, root))
     # Longest first, so that the whole-macro runs share the two lanes from the start.
     waiting = [case for case in chosen if not finished(case, root)]

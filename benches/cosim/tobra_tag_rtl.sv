@@ -90,23 +90,21 @@ module tobra_tag_rtl (
   // CLOCK TO OUTPUT
   // d_cosim adds its delay parameter to every output but passes miss on
   // time, so outputs leave here CosimDelay early and reach the core one
-  // launch delay after the edge. Keep CosimDelay above the largest time step
-  // near an edge. Below it d_cosim cuts steps back to outputs it has only
-  // just found, and a failed cut step leaves SPICE behind Icarus. The step,
-  // done and errors probes change on clock and reach SPICE CosimDelay late.
-  // Nonblocking assignments with an intra-assignment delay act as transport
-  // delays.
-  // Every output lands on a grid of absolute time as fine as the largest
-  // time step (250 ps), so that one SPICE step never holds two output times.
+  // launch delay after the edge. An output launched sooner than CosimDelay
+  // leaves at once, since Icarus never carries out a negative delay. The
+  // step, done and errors probes change on clock and reach SPICE CosimDelay
+  // late. Nonblocking assignments with an intra-assignment delay act as
+  // transport delays.
   // As d_cosim's source reads, it stops Icarus at each output time and lets
-  // it run on only at the next step, so outputs 50 ps apart put Icarus a
-  // step further behind SPICE at each of them, and beyond CosimDelay it cuts
-  // the step back. With a 50 ps grid VALID went missing from 4 of 22
-  // searches at ss, -40 C, 0.9 V: Icarus raised it, SPICE never saw it.
-  // Edges 9 ps apart had lost pre_n before. An output launched sooner than CosimDelay leaves at
-  // once, since Icarus never carries out a negative delay. Rounding makes
-  // each launch up to 250 ps late, on the pessimistic side of t_search and
-  // of the strobe slack.
+  // it run on only at the next SPICE step, so outputs closer together than a
+  // step put Icarus a step further behind at each, and once it lags by more
+  // than CosimDelay, d_cosim cuts the step back. Edges 9 ps apart lost pre_n,
+  // and on a 50 ps grid VALID went missing from 4 of 22 searches at ss,
+  // -40 C, 0.9 V (Icarus raised it, SPICE never saw it). So every output
+  // lands on a grid of absolute time as fine as the decks' largest time step
+  // (.tran 0.25n), and one step never holds two output times. Each launch
+  // is then up to 250 ps late, on the pessimistic side of t_search and of
+  // the strobe slack.
   localparam real LaunchGrid = 0.25;
 
   real scale;
