@@ -13,6 +13,7 @@ PROGRAM_FILE := benches/cosim/tobra_tag_program.svh
 PIN_PROGRAMS := array energy standby
 IMAGES := $(PIN_PROGRAMS:%=build/cosim/%.vvp) build/cosim/search.vvp build/cosim/model.vvp
 SEQUENCER := build/synth/tobra_tag_ctrl.sp
+TIMING := build/synth/tobra_tag_timing.sp
 ROUTED := build/flow/results/ihp-sg13g2/tobra_tag_ctrl/base/6_final.v
 FLOW_SOURCES := flow/run.sh flow/config.mk flow/tobra_tag_ctrl.sdc flow/tracks.tcl flow/fastroute.tcl \
 	flow/keep.tcl flow/cts.tcl
@@ -37,7 +38,7 @@ netlists:
 # held to the sequencer's budget before any simulation.
 flow: $(ROUTED)
 
-synth: $(SEQUENCER)
+synth: $(SEQUENCER) $(TIMING)
 
 build/synth/tobra_tag_ctrl.json: $(RTL) synth/synth.tcl synth/tobra_tag_cells.sv
 	@mkdir -p $(@D)
@@ -51,6 +52,12 @@ build/flow/tobra_tag_ctrl.json: $(ROUTED)
 
 $(SEQUENCER): build/flow/tobra_tag_ctrl.json build/synth/tobra_tag_ctrl.json tools/sequencer_netlist.py
 	$(PYTHON) tools/sequencer_netlist.py $< build/synth/tobra_tag_ctrl.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ build/synth/cells.md
+
+# The critical-path bench runs the search timing path of the routed
+# sequencer as transistors: the sl_en, strobe and VALID flops, the MATCH
+# latches, their gate and buffers, and every cell that loads their nets.
+$(TIMING): build/flow/tobra_tag_ctrl.json tools/timing_slice.py tools/sequencer_netlist.py
+	$(PYTHON) tools/timing_slice.py $< $(ROUTED:.v=.spef) $(STDCELL)/spice/sg13g2_stdcell.spice $@ --inputs sl_en_d strobe_d
 
 # LAUNCH DELAYS
 # Static timing of the routed sequencer into the core's measured port loads,
@@ -75,10 +82,10 @@ build/cosim/search.vvp: benches/cosim/tobra_tag_rtl.sv $(PROGRAM_FILE) $(RTL) $(
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -I benches/cosim -I build/sta -DPROGRAM_SEARCH -o $@ $(RTL) $<
 
-# The model bench runs the search master on the real-number core.
-build/cosim/model.vvp: benches/cosim/tobra_tag_model_top.sv benches/cosim/tobra_tag_rtl.sv $(PROGRAM_FILE) $(RTL) $(MODEL) $(LAUNCH)
+# The search bench runs the same program on the timed model of the macro.
+build/cosim/model.vvp: benches/cosim/tobra_tag_model_top.sv benches/cosim/tobra_tag_pins.sv $(PROGRAM_FILE) $(RTL) $(MODEL) model/tobra_tag_model.sv $(LAUNCH)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -I benches/cosim -I build/sta -DPROGRAM_SEARCH -s tobra_tag_model_top -o $@ $(RTL) $(MODEL) benches/cosim/tobra_tag_rtl.sv $<
+	$(IVERILOG) -g2012 -I benches/cosim -I build/sta -DPROGRAM_SEARCH -s tobra_tag_model_top -o $@ $(RTL) $(MODEL) model/tobra_tag_model.sv benches/cosim/tobra_tag_pins.sv $<
 
 # LAYOUT
 # Magic is fed /dev/null so that a script error ends the run instead of

@@ -1,26 +1,23 @@
 * Body of the block deck of the model bench
 * The including deck gives the cell port loads (c_load_*), the core's wire
-* loads (c_wire_*) and the kit's stdcells. Every ramp from a source is 50 ps, as the co-simulation bridges give.
+* loads (c_wire_*), the kit's stdcells and the routed timing path, whose
+* file also gives the routed wire of entry 15's miss (c_route_miss15).
+* Every MISS carries that wire and the data pin of a closed MATCH latch,
+* as entry 15's does in the critical-path search. Every ramp from a source is 50 ps, as the co-simulation bridges give.
 .param t_edge=50p
 .param t_slow=5n
 
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 
-* PORT BUFFER
-* The kit buffer that carries miss, VALID and MATCH in the critical-path
-* search, unloaded as there.
-vbuffer buffer_in 0 pwl(0 0 2n 0 {2n+t_edge} {vdd} 4n {vdd} {4n+t_edge} 0)
-xbuffer buffer_out buffer_in vdd 0 sg13g2_buf_1
-
 * SENSE
 * ML falls slowly from VDD to ground, so the keeper current and MISS follow
-* it quasi-statically. MISS carries the kit buffer that reads it in the
-* critical-path search.
+* it quasi-statically.
 vml_sense ml_sense 0 pwl(0 {vdd} 1n {vdd} {1n+t_slow} 0)
 xsense high ml_sense miss_sense vdd 0 ml_sense
-xsense_load miss_sense_out miss_sense vdd 0 sg13g2_buf_1
+xsense_load sense_q sense_q_n miss_sense 0 high vdd 0 sg13g2_dlhr_1
 cwire_sense miss_sense 0 {c_wire_miss}
+croute_sense miss_sense 0 {c_route_miss15}
 
 * STACKS
 * Cell a stores Q low and pulls ML through its QB stack with SL high, cell
@@ -38,8 +35,9 @@ xstack_b high 0 0 0 high ml_b vdd 0 cam_cell
 * 0.5 ns, close to a real discharge, and the sense and keeper sit on it.
 vml_row ml_row 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
 xrow_sense high ml_row miss_row vdd 0 ml_sense
-xrow_load miss_row_out miss_row vdd 0 sg13g2_buf_1
+xrow_load row_q row_q_n miss_row 0 high vdd 0 sg13g2_dlhr_1
 cwire_row miss_row 0 {c_wire_miss}
+croute_row miss_row 0 {c_route_miss15}
 xrow0  high 0 0 high 0 ml_row vdd 0 cam_cell
 xrow1  high 0 0 high 0 ml_row vdd 0 cam_cell
 xrow2  high 0 0 high 0 ml_row vdd 0 cam_cell
@@ -167,8 +165,9 @@ xpre12 pre_n ml_pre12 miss_pre12 vdd 0 ml_sense
 xpre13 pre_n ml_pre13 miss_pre13 vdd 0 ml_sense
 xpre14 pre_n ml_pre14 miss_pre14 vdd 0 ml_sense
 xpre15 pre_n ml_pre15 miss_pre15 vdd 0 ml_sense
-xpre_load miss_pre_out miss_pre0 vdd 0 sg13g2_buf_1
+xpre_load pre_q pre_q_n miss_pre0 0 high vdd 0 sg13g2_dlhr_1
 cwire_pre miss_pre0 0 {c_wire_miss}
+croute_pre miss_pre0 0 {c_route_miss15}
 cml_pre0 ml_pre0 0 {16 * c_load_ml}
 .ic v(ml_pre0)=0 v(miss_pre0)={vdd}
 
@@ -203,6 +202,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata blocks_slow.txt v(ml_sense) v(miss_sense) i(vml_sense) v(ml_a) i(vml_a) v(ml_b) i(vml_b)
-wrdata blocks_fast.txt v(buffer_in) v(buffer_out) v(ml_row) v(miss_row) i(vml_row) v(sl_en_seq) v(sl0) v(slb1) v(wl_en_seq) v(wl0) v(pre_n_seq) v(miss_pre0) v(wl_write_seq) v(wl_write_line) v(xwrite_cell.q) v(xwrite_cell.qb) v(xboost_cell.q) v(xboost_cell.qb) v(bl_boost) v(blb_boost)
+wrdata blocks_fast.txt v(ml_row) v(miss_row) i(vml_row) v(sl_en) v(sl0) v(slb1) v(wl_en_seq) v(wl0) v(pre_n_seq) v(miss_pre0) v(wl_write_seq) v(wl_write_line) v(xwrite_cell.q) v(xwrite_cell.qb) v(xboost_cell.q) v(xboost_cell.qb) v(bl_boost) v(blb_boost)
 rusage all
 .endc

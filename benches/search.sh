@@ -1,23 +1,33 @@
 #!/bin/bash
-# Search bench on the critical-path netlist.
+# Critical-path search bench: the transistor search, the model's block runs and the model on the same program.
 set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
-timing=$root/build/sta
+stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+timing=$root/build/synth/tobra_tag_timing.sp
 
 bench=search
 source "$root/benches/simulate.sh"
 
-# CELL PORT LOADS
-# A VVP image runs once in an ngspice process, so the load probe has a deck of its own.
-{
-    echo "* cell port capacitances at $SIGNOFF_CORNER"
+deck() {
+    local title=$1 body=$2
+    shift 2
+    echo "* $title at $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    cat benches/cell_ports.sp
+    for include in "$@"; do echo ".include $include"; done
+    cat "$body"
     echo ".end"
-} > "$run/ports.sp"
+}
+
+figure() {
+    awk -v name="$1" '$1 == name && $2 == "=" {print $3}' "$2" | tail -n 1
+}
+
+# CELL PORT LOADS
+# A VVP image runs once in an ngspice process, so the load probe has a deck of its own.
+deck "cell port capacitances" benches/cell_ports.sp > "$run/ports.sp"
 simulate ports
 grep -E '^c_load_\w+ *= ' "$run/ports.log" | awk '{print ".param " $1 "=" $3}' > "$run/cell_loads.inc"
 [ "$(wc -l < "$run/cell_loads.inc")" -eq 6 ] || { echo "search: the port probe gave no six capacitances" >&2; exit 1; }
@@ -39,6 +49,8 @@ for entry in $(seq 2 13); do
 done >> "$run/cell_states.inc"
 
 # CRITICAL PATH
+# The longest run goes first, and the block runs and the model follow it
+# on a second core.
 ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
 {
     echo "* critical-path search at $SIGNOFF_CORNER"
@@ -46,22 +58,79 @@ ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $run/cell_loads.inc"
-    echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    echo ".include $stdcells"
     echo ".include $root/spice/cam_critical.sp"
+    echo ".include $timing"
     echo ".include $root/benches/sequencer.inc"
-    echo ".include $timing/stages.inc"
+    echo ".include $root/build/sta/stages.inc"
     echo ".include $run/cell_states.inc"
     sed "s|\$ROOT|$root|g" benches/search.sp
     echo ".end"
 } > "$run/search.sp"
-simulate search
+# The logic bench's parameter sets come from the block runs alone
+# (tools/model_parameters.sh), without this run and the model's.
+parameters_only=${MODEL_PARAMETERS_ONLY:-0}
+if [ "$parameters_only" != 1 ]; then
+    simulate search &
+    search_job=$!
+fi
 
-errors=$(awk '$1 == "errors" && $2 == "=" {print $3}' "$run/search.log" | tail -n 1)
+# BLOCK RUNS
+# The sense delay is taken on a ramp as steep as the one-bit miss that the
+# first deck predicts, so it needs a second deck.
+loads=("$run/cell_loads.inc" "$root/benches/wire_loads.inc" "$stdcells" "$timing")
+deck "model block runs" benches/model_blocks.sp "${loads[@]}" > "$run/blocks.sp"
+simulate blocks
+python3 measure/model.py blocks "$run" --vdd "$SIGNOFF_VDD" > /dev/null
+deck "model sense ramp" benches/model_sense.sp "$run/sense_ramp.inc" "${loads[@]}" > "$run/sense.sp"
+simulate sense
+python3 measure/model.py sense "$run" --vdd "$SIGNOFF_VDD" > /dev/null
+
+# TIMING PATH
+# The routed sl_en, strobe and VALID flops and MATCH latches alone. The
+# latest miss that the latches capture is first found on a 0.1 ns grid of
+# offsets from the closing clock edge, then on a grid 15 times finer
+# between the last captured and the first missed.
+mkdir -p "$run/coarse" "$run/fine"
+echo ".param setup_start=-0.6n setup_step=0.1n" > "$run/coarse/offsets.inc"
+deck "timing path" benches/model_timing.sp "$run/coarse/offsets.inc" "${loads[@]}" > "$run/coarse/timing.sp"
+(run=$run/coarse; simulate timing)
+python3 measure/model.py capture "$run/coarse" --vdd "$SIGNOFF_VDD" --start -0.6 --step 0.1 \
+    --fine "$run/fine/offsets.inc" > /dev/null
+deck "timing path" benches/model_timing.sp "$run/fine/offsets.inc" "${loads[@]}" > "$run/fine/timing.sp"
+(run=$run/fine; simulate timing)
+read -r start step < <(sed -E 's/.*setup_start=(\S+)n setup_step=(\S+)n.*/\1 \2/' "$run/fine/offsets.inc")
+python3 measure/model.py timing "$run/fine" --vdd "$SIGNOFF_VDD" --start "$start" --step "$step" \
+    --blocks "$run/blocks.txt" --output "$run/core_parameters.txt" > "$run/timing_figures.txt"
+
+if [ "$parameters_only" = 1 ]; then
+    exit 0
+fi
+
+# MODEL
+# The search master runs the test sequence on the timed model of the macro
+# at this corner's parameters.
+mkdir -p "$run/model"
+cp "$run/core_parameters.txt" "$run/model/"
+(cd "$run/model" && vvp -n "$root/build/cosim/model.vvp" +vdd="$SIGNOFF_VDD" > model.log 2>&1) \
+    || { echo "search: the model run failed, see $run/model/model.log" >&2; exit 1; }
+model_errors=$(figure errors "$run/model/model.log")
+[ -n "$model_errors" ] || { echo "search: no error count in the model log" >&2; exit 1; }
+
+wait "$search_job" || { echo "search: the critical-path run failed" >&2; exit 1; }
+
+# FIGURES
+errors=$(figure errors "$run/search.log")
 [ -n "$errors" ] || { echo "search: no error count in the log" >&2; exit 1; }
 printf 'errors = %.0f\n' "$errors"
+echo "model_errors = $model_errors"
 
-# MATCH latch setup from static timing, scaled below 1.0 V as the launches are
-setup_ns=$(awk '$1 == "setup_ns" && $2 == "=" {print $3}' "$timing/capture.txt")
-[ -n "$setup_ns" ] || { echo "search: no capture setup in $timing/capture.txt" >&2; exit 1; }
-setup_ns=$(awk -v setup="$setup_ns" -v vdd="$SIGNOFF_VDD" 'BEGIN {print (vdd < 1.0 ? 1.5 : 1.0) * setup}')
+# The strobe slack takes the MATCH latches' setup from the timing path's
+# block run at this corner.
+setup_ns=$(awk '$1 == "t_match_setup_ns" {print $2}' "$run/core_parameters.txt")
+[ -n "$setup_ns" ] || { echo "search: no capture setup in $run/core_parameters.txt" >&2; exit 1; }
 python3 measure/search.py "$run/search_wave.txt" --clock "$run/search_clock.txt" --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns"
+python3 measure/model.py compare --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns" \
+    --events "$run/model/model_events.txt" --model-vectors "$run/model/match_vectors.txt" \
+    --wave "$run/search_wave.txt" --clock "$run/search_clock.txt" --vectors "$run/match_vectors.txt"
+cat "$run/timing_figures.txt"

@@ -97,23 +97,15 @@ def curve_at(curve, levels):
 
 
 def fast_parameters(path, vdd, trip, curves):
-    names = ["v(buffer_in)", "v(buffer_out)", "v(ml_row)", "v(miss_row)", "i(vml_row)", "v(sl_en_seq)",
-             "v(sl0)", "v(slb1)", "v(wl_en_seq)", "v(wl0)", "v(pre_n_seq)", "v(miss_pre0)",
-             "v(wl_write_line)", "v(xwrite_cell.q)", "v(xwrite_cell.qb)", "v(xboost_cell.q)",
-             "v(xboost_cell.qb)"]
+    names = ["v(ml_row)", "v(miss_row)", "i(vml_row)", "v(sl_en)", "v(sl0)", "v(slb1)", "v(wl_en_seq)",
+             "v(wl0)", "v(pre_n_seq)", "v(miss_pre0)", "v(wl_write_line)", "v(xwrite_cell.q)",
+             "v(xwrite_cell.qb)", "v(xboost_cell.q)", "v(xboost_cell.qb)"]
     time, c = read_columns(path, names)
     half = vdd / 2
     values = {}
-    values["t_buffer_rise_ns"] = delay(time, c["v(buffer_in)"], c["v(buffer_out)"], half, "rise", "rise",
-                                       "the port buffer") / NANOSECOND
-    fall_start = crossings(time, c["v(buffer_in)"], half, "fall")
-    fall_end = crossings(time, c["v(buffer_out)"], half, "fall")
-    if not fall_start.size or not fall_end[fall_end > fall_start[0]].size:
-        raise MeasureError("the port buffer does not fall")
-    values["t_buffer_fall_ns"] = (fall_end[fall_end > fall_start[0]][0] - fall_start[0]) / NANOSECOND
-
-    sl = delay(time, c["v(sl_en_seq)"], c["v(sl0)"], half, "rise", "rise", "the searchline driver")
-    slb = delay(time, c["v(sl_en_seq)"], c["v(slb1)"], half, "rise", "rise", "the searchline driver")
+    # From sl_en at the core pin, where the timing path's delay ends
+    sl = delay(time, c["v(sl_en)"], c["v(sl0)"], half, "rise", "rise", "the searchline driver")
+    slb = delay(time, c["v(sl_en)"], c["v(slb1)"], half, "rise", "rise", "the searchline driver")
     values["t_searchline_ns"] = max(sl, slb) / NANOSECOND
 
     # A stack draws its full current only once its searchline is near VDD,
@@ -178,6 +170,92 @@ def fast_parameters(path, vdd, trip, curves):
     return values
 
 
+# TIMING PATH
+# The timing deck clocks the routed path every 2 ns from 1 ns, with sl_en
+# rising at the edge of 3 ns and two strobe windows, open from the falling
+# edges of 6 and 10 ns to the rising edges of 7 and 11 ns. In the first,
+# miss14 is high before the latches open and miss15 rises while they are
+# open. In the second, each miss rises at its own offset from the edge of
+# 11 ns, and the MATCH bits read once the latches have settled tell which
+# came in time.
+ENTRIES_TIMING = 16
+SETTLE = 1.5 * NANOSECOND
+
+
+def timing_columns():
+    return (["v(clk_leaf)", "v(clk)", "v(sl_en)", "v(valid)", "v(match_gate)"]
+            + [f"v(miss{entry})" for entry in range(ENTRIES_TIMING)]
+            + [f"v(match{entry})" for entry in range(ENTRIES_TIMING)])
+
+
+def edge_near(times, nominal, what):
+    found = times[(times >= nominal) & (times < nominal + NANOSECOND)]
+    if not found.size:
+        raise MeasureError(f"{what} has no edge within 1 ns after {nominal / NANOSECOND:g} ns")
+    return found[0]
+
+
+def after(times, start, what):
+    later = times[times > start]
+    if not later.size:
+        raise MeasureError(f"{what} does not follow")
+    return later[0]
+
+
+def timing_parameters(path, vdd):
+    time, c = read_columns(path, timing_columns())
+    half = vdd / 2
+    rises = crossings(time, c["v(clk)"], half, "rise")
+    falls = crossings(time, c["v(clk)"], half, "fall")
+    leaf = edge_near(crossings(time, c["v(clk_leaf)"], half, "rise"), 3 * NANOSECOND - 0.1 * NANOSECOND,
+                     "the clock source")
+    launch = edge_near(rises, 3 * NANOSECOND, "CLK")
+    opening = edge_near(falls, 6 * NANOSECOND, "CLK")
+    closing = edge_near(rises, 7 * NANOSECOND, "CLK")
+    gate_rise = after(crossings(time, c["v(match_gate)"], half, "rise"), opening, "the MATCH gate")
+    miss15 = edge_near(crossings(time, c["v(miss15)"], half, "rise"), 6.5 * NANOSECOND, "miss15")
+
+    values = {
+        "t_clock_leaf_ns": launch - leaf,
+        "t_clock_sl_en_ns": after(crossings(time, c["v(sl_en)"], half, "rise"), launch, "sl_en") - launch,
+        "t_clock_valid_ns": after(crossings(time, c["v(valid)"], half, "rise"), closing, "VALID") - closing,
+        "t_clock_gate_open_ns": gate_rise - opening,
+        "t_clock_gate_close_ns": after(crossings(time, c["v(match_gate)"], half, "fall"), closing,
+                                       "the closing MATCH gate") - closing,
+        "t_gate_match_ns": after(crossings(time, c["v(match14)"], half, "fall"), gate_rise, "MATCH14") - gate_rise,
+        "t_miss_match_ns": after(crossings(time, c["v(match15)"], half, "fall"), miss15, "MATCH15") - miss15,
+    }
+    for name, value in values.items():
+        if not 0 < value < 2 * NANOSECOND:
+            raise MeasureError(f"{name} of {value / NANOSECOND:.4g} ns is outside one cycle")
+    return {name: value / NANOSECOND for name, value in values.items()}
+
+
+def capture_boundary(path, vdd, start, step):
+    # The offsets rise with the entry number, so the captured entries must
+    # come first. Returns the closing gate edge, the miss crossings of the
+    # last captured and the first missed entry, and their offsets.
+    time, c = read_columns(path, timing_columns())
+    half = vdd / 2
+    closing = edge_near(crossings(time, c["v(clk)"], half, "rise"), 11 * NANOSECOND, "CLK")
+    gate_fall = after(crossings(time, c["v(match_gate)"], half, "fall"), closing, "the closing MATCH gate")
+    if time[-1] < gate_fall + SETTLE:
+        raise MeasureError("the run ends before the latches have settled")
+    captured = [float(np.interp(gate_fall + SETTLE, time, c[f"v(match{entry})"])) < half
+                for entry in range(ENTRIES_TIMING)]
+    count = captured.index(False) if False in captured else ENTRIES_TIMING
+    if count == 0 or count == ENTRIES_TIMING:
+        raise MeasureError(f"the latches capture {count} of {ENTRIES_TIMING} offsets, so the last one in time "
+                           "lies outside the offsets")
+    if any(captured[count:]):
+        raise MeasureError("a later miss was captured where an earlier one was not")
+    window = closing - 2 * NANOSECOND
+    crossing = []
+    for entry in (count - 1, count):
+        crossing.append(after(crossings(time, c[f"v(miss{entry})"], half, "rise"), window, f"miss{entry}"))
+    return gate_fall, crossing[0], crossing[1], start + (count - 1) * step, start + count * step
+
+
 LEVELS = ("high", "mid", "trip")
 
 
@@ -209,15 +287,18 @@ def sense_delay(path, vdd, trip):
     return (later[0] - begin) / NANOSECOND
 
 
-ORDER = ["vdd_v", "t_wordline_ns", "t_searchline_ns", "t_stack_on_ns", "t_precharge_ns",
-         "c_matchline_high_ff", "c_matchline_mid_ff", "c_matchline_trip_ff",
-         "i_stack_high_ua", "i_stack_mid_ua", "i_stack_trip_ua",
-         "i_keeper_high_ua", "i_keeper_mid_ua", "i_keeper_trip_ua",
-         "v_trip_v", "t_sense_ns", "t_write_ns", "t_write_boost_ns", "t_buffer_rise_ns", "t_buffer_fall_ns"]
+CORE = ["vdd_v", "t_wordline_ns", "t_searchline_ns", "t_stack_on_ns", "t_precharge_ns",
+        "c_matchline_high_ff", "c_matchline_mid_ff", "c_matchline_trip_ff",
+        "i_stack_high_ua", "i_stack_mid_ua", "i_stack_trip_ua",
+        "i_keeper_high_ua", "i_keeper_mid_ua", "i_keeper_trip_ua",
+        "v_trip_v", "t_sense_ns", "t_write_ns", "t_write_boost_ns"]
+TIMING = ["t_clock_sl_en_ns", "t_clock_valid_ns", "t_clock_gate_open_ns", "t_clock_gate_close_ns",
+          "t_gate_match_ns", "t_miss_match_ns", "t_match_setup_ns", "t_clock_leaf_ns"]
+ORDER = CORE + TIMING
 
 
-def write_parameters(path, values):
-    lines = [f"{name} {values[name]:.6g}" for name in ORDER]
+def write_parameters(path, values, names=ORDER):
+    lines = [f"{name} {values[name]:.6g}" for name in names]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -349,19 +430,71 @@ def parameters_command(options):
     return values
 
 
+def capture_command(options):
+    gate_fall, last, first, start, stop = capture_boundary(f"{options.folder}/timing.txt", options.vdd,
+                                                           options.start * NANOSECOND, options.step * NANOSECOND)
+    if options.fine is None:
+        return gate_fall, last, first, start, stop
+    # The fine offsets run from the last captured to the first missed.
+    step = (stop - start) / (ENTRIES_TIMING - 1)
+    with open(options.fine, "w") as handle:
+        handle.write(f".param setup_start={start / NANOSECOND:.6g}n setup_step={step / NANOSECOND:.6g}n\n")
+    return gate_fall, last, first, start, stop
+
+
+def timing_command(options):
+    values = read_parameters(f"{options.blocks}", required=CORE)
+    values.update(timing_parameters(f"{options.folder}/timing.txt", options.vdd))
+    gate_fall, last, first, _, _ = capture_boundary(f"{options.folder}/timing.txt", options.vdd,
+                                                    options.start * NANOSECOND, options.step * NANOSECOND)
+    # The latest miss that is still captured lies between the two.
+    values["t_match_setup_ns"] = (gate_fall - (last + first) / 2) / NANOSECOND
+    write_parameters(options.output, values)
+    return values
+
+
+def compare_command(options):
+    setup = options.setup_ns * NANOSECOND
+    model_search, model_evaluate = model_times(read_events(options.events, options.vdd), options.vdd, setup)
+    transistor_search, transistor_evaluate = transistor_times(options.wave, options.clock, options.vdd, setup)
+    error = max(error_pct(model_search, transistor_search), error_pct(model_evaluate, transistor_evaluate))
+    vectors = mismatches(read_vectors(options.model_vectors), read_vectors(options.vectors))
+    return [figure("t_search_model_ns", model_search / NANOSECOND),
+            figure("t_evaluate_model_ns", model_evaluate / NANOSECOND),
+            figure("error_pct", error),
+            f"vector_mismatches = {vectors}"]
+
+
 def main(arguments):
     parser = Parser(prog="model.py")
     commands = parser.add_subparsers(dest="command", required=True)
     blocks = commands.add_parser("blocks", help="block parameters from the first block deck")
     blocks.add_argument("folder")
     blocks.add_argument("--vdd", type=float, required=True)
-    sense = commands.add_parser("sense", help="sense delay, and the parameter file")
+    sense = commands.add_parser("sense", help="sense delay from the sense deck, added to the block parameters")
     sense.add_argument("folder")
     sense.add_argument("--vdd", type=float, required=True)
+    capture = commands.add_parser("capture", help="last miss that the MATCH latches capture, from a timing deck")
+    capture.add_argument("folder")
+    capture.add_argument("--vdd", type=float, required=True)
+    capture.add_argument("--start", type=float, required=True, help="offset of miss0 from the closing edge, ns")
+    capture.add_argument("--step", type=float, required=True, help="offset between entries, ns")
+    capture.add_argument("--fine", help="include to write with the offsets of a finer run")
+    timing = commands.add_parser("timing", help="timing-path delays and setup, and the parameter file")
+    timing.add_argument("folder")
+    timing.add_argument("--vdd", type=float, required=True)
+    timing.add_argument("--start", type=float, required=True)
+    timing.add_argument("--step", type=float, required=True)
+    timing.add_argument("--blocks", required=True, help="block parameters with the sense delay")
+    timing.add_argument("--output", required=True, help="parameter file to write")
     compare = commands.add_parser("compare", help="model run against the transistor run")
-    compare.add_argument("folder")
     compare.add_argument("--vdd", type=float, required=True)
     compare.add_argument("--setup-ns", type=float, required=True)
+    compare.add_argument("--events", required=True, help="event log of the model run")
+    compare.add_argument("--model-vectors", required=True)
+    compare.add_argument("--wave", required=True, help="waveform table of the transistor run")
+    compare.add_argument("--clock", required=True, help="eprint table of the transistor run's clock")
+    compare.add_argument("--vectors", required=True, help="MATCH vectors of the transistor run")
     options = parser.parse_args(arguments)
     if not options.vdd > 0:
         raise MeasureError(f"--vdd {options.vdd} is not positive")
@@ -376,27 +509,21 @@ def main(arguments):
             return ["model.py: the keeper holds a one-bit miss at these parameters"]
 
     if options.command == "sense":
-        values = read_parameters(f"{options.folder}/blocks.txt", required=[name for name in ORDER if name != "t_sense_ns"])
+        values = read_parameters(f"{options.folder}/blocks.txt", required=[name for name in CORE if name != "t_sense_ns"])
         values["t_sense_ns"] = sense_delay(f"{options.folder}/sense_ramp.txt", options.vdd, values["v_trip_v"])
-        write_parameters(f"{options.folder}/core_parameters.txt", values)
-        return [figure(name, values[name]) for name in ORDER if name != "vdd_v"]
+        write_parameters(f"{options.folder}/blocks.txt", values, CORE)
+        return [figure(name, values[name]) for name in CORE if name != "vdd_v"]
 
-    setup = options.setup_ns * NANOSECOND
-    folder = options.folder
-    model_search, model_evaluate = model_times(read_events(f"{folder}/model/model_events.txt", options.vdd),
-                                               options.vdd, setup)
-    transistor_search, transistor_evaluate = transistor_times(f"{folder}/transistor/search_wave.txt",
-                                                              f"{folder}/transistor/search_clock.txt",
-                                                              options.vdd, setup)
-    error = max(error_pct(model_search, transistor_search), error_pct(model_evaluate, transistor_evaluate))
-    vectors = mismatches(read_vectors(f"{folder}/model/match_vectors.txt"),
-                         read_vectors(f"{folder}/transistor/match_vectors.txt"))
-    return [figure("t_search_model_ns", model_search / NANOSECOND),
-            figure("t_search_transistor_ns", transistor_search / NANOSECOND),
-            figure("t_evaluate_model_ns", model_evaluate / NANOSECOND),
-            figure("t_evaluate_transistor_ns", transistor_evaluate / NANOSECOND),
-            figure("error_pct", error),
-            f"vector_mismatches = {vectors}"]
+    if options.command == "capture":
+        gate_fall, last, first, start, stop = capture_command(options)
+        return [figure("capture_last_ns", (gate_fall - last) / NANOSECOND),
+                figure("capture_first_ns", (gate_fall - first) / NANOSECOND)]
+
+    if options.command == "timing":
+        values = timing_command(options)
+        return [figure(name, values[name]) for name in TIMING]
+
+    return compare_command(options)
 
 
 if __name__ == "__main__":

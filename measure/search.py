@@ -22,7 +22,7 @@ def column_key(name):
 def required_columns():
     lines = [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(BITS)]
     misses = [f"miss{entry}" for entry in range(ENTRIES)]
-    return ["step0", "step1", "valid", "match15", "ml15"] + lines + misses
+    return ["step0", "step1", "valid", "match15", "match_gate", "ml15"] + lines + misses
 
 
 def read_waveform(path):
@@ -131,6 +131,7 @@ def measure(time, signals, clock_rises, vdd, setup):
                                           for kind in ("sl", "slb")])) for bit in range(BITS)]
     miss_crossings = [crossings(time, signals[f"miss{entry}"], half) for entry in range(ENTRIES)]
     critical_rises = crossings(time, signals[f"miss{ENTRIES - 1}"], half, "rise")
+    gate_falls = crossings(time, signals["match_gate"], half, "fall")
 
     if len(clock_rises) < 2:
         raise MeasureError(f"found fewer than two {CLOCK_NODE} rises")
@@ -143,6 +144,9 @@ def measure(time, signals, clock_rises, vdd, setup):
         raise MeasureError("found no full-match window")
 
     # Strobe edges
+    # The MATCH latches close on the clock edge that launches VALID, and
+    # either may cross first, so the strobe is the last closing of their
+    # gate up to a quarter period after VALID.
     searches = []
     for code, start, stop in windows:
         if code not in (FULL_MATCH, ONE_BIT_MISS):
@@ -150,10 +154,10 @@ def measure(time, signals, clock_rises, vdd, setup):
         valid = between(valid_rises, start, stop)
         if not valid.size:
             raise MeasureError(f"no VALID rise in the {describe(start)}")
-        clocks = between(clock_rises, start, valid[0])
-        if not clocks.size:
-            raise MeasureError(f"no {CLOCK_NODE} rise before VALID in the {describe(start)}")
-        searches.append((code, start, stop, valid[0], clocks[-1]))
+        closing = between(gate_falls, start, valid[0] + period / 4)
+        if not closing.size:
+            raise MeasureError(f"no closing of the MATCH latches before VALID in the {describe(start)}")
+        searches.append((code, start, stop, valid[0], closing[-1]))
 
     # Search time and evaluate time
     delays = []
@@ -172,9 +176,8 @@ def measure(time, signals, clock_rises, vdd, setup):
         evaluations.append(sense[0] - line[0])
 
     # Strobe slack
-    # Taken at the sense outputs, not at the bench's buffered copies, because
-    # the capture setup from static timing starts at the sequencer's miss pins
-    # and already holds the inverter that reads them.
+    # Taken at the sense outputs, which are the MATCH latches' data pins,
+    # against the closing of the latches' gate.
     slacks = []
     for _, start, _, _, strobe in searches:
         for entry in range(ENTRIES):

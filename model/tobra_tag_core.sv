@@ -17,7 +17,16 @@ module tobra_tag_core #(
   input  logic        we,
   input  logic        ast,
   output logic [15:0] miss,
-  output real         busy_until     // time in ns at which the last edge on its way lands
+  output real         busy_until,    // time in ns at which the last edge on its way lands
+
+  // sequencer timing path of the same parameter set, for the macro model
+  output real         t_clock_sl_en,
+  output real         t_clock_valid,
+  output real         t_clock_gate_open,
+  output real         t_clock_gate_close,
+  output real         t_gate_match,
+  output real         t_miss_match,
+  output real         t_match_setup
 );
 
   localparam int Entries = 16;
@@ -32,12 +41,14 @@ module tobra_tag_core #(
   // PARAMETER SETS
   // One set for each characterised supply, all of one corner and temperature.
   // Between two sets every figure is interpolated linearly in the supply.
-  localparam int Figures = 18;
+  localparam int Figures = 25;
   localparam int VddV = 0, TWordline = 1, TSearchline = 2, TStackOn = 3, TPrecharge = 4,
                  CHigh = 5, CMid = 6, CTrip = 7,
                  IStackHigh = 8, IStackMid = 9, IStackTrip = 10,
                  IKeeperHigh = 11, IKeeperMid = 12, IKeeperTrip = 13,
-                 VTrip = 14, TSense = 15, TWrite = 16, TWriteBoost = 17;
+                 VTrip = 14, TSense = 15, TWrite = 16, TWriteBoost = 17,
+                 TClockSlEn = 18, TClockValid = 19, TClockGateOpen = 20, TClockGateClose = 21,
+                 TGateMatch = 22, TMissMatch = 23, TMatchSetup = 24;
 
   function automatic int figure_index(input logic [8*24-1:0] name);
     case (name)
@@ -59,6 +70,14 @@ module tobra_tag_core #(
       "t_sense_ns":       return TSense;         // ML through the trip to miss at half swing
       "t_write_ns":       return TWrite;         // WL at half swing to the cell flipped
       "t_write_boost_ns": return TWriteBoost;    // the same on the boosted bitline
+      // Block run of the routed timing path, never the Liberty
+      "t_clock_sl_en_ns":      return TClockSlEn;       // CLK pin to sl_en at the core pin
+      "t_clock_valid_ns":      return TClockValid;      // CLK pin to the VALID port
+      "t_clock_gate_open_ns":  return TClockGateOpen;   // falling CLK to the MATCH latches open
+      "t_clock_gate_close_ns": return TClockGateClose;  // rising CLK to the latches closed
+      "t_gate_match_ns":       return TGateMatch;       // latches open to MATCH of a settled miss
+      "t_miss_match_ns":       return TMissMatch;       // miss through an open latch to MATCH
+      "t_match_setup_ns":      return TMatchSetup;      // latest miss before the closing that is captured
       default:            return -1;             // figures kept in the file for the record
     endcase
   endfunction
@@ -68,9 +87,13 @@ module tobra_tag_core #(
   int  set_count;
 
   // A missing figure reads as -1e9. No figure may be negative but the
-  // keeper currents, which read a little below zero where the keeper is off.
+  // keeper currents, which read a little below zero where the keeper is off,
+  // and the capture setup, which a latch may meet with a miss that comes a
+  // little after its gate starts to fall.
   function automatic real least_value(input int figure);
-    return (figure == IKeeperHigh || figure == IKeeperMid || figure == IKeeperTrip) ? -1.0 : 0.0;
+    if (figure == IKeeperHigh || figure == IKeeperMid || figure == IKeeperTrip) return -1.0;
+    if (figure == TMatchSetup) return -2.0;
+    return 0.0;
   endfunction
 
   task automatic read_parameters();
@@ -123,6 +146,13 @@ module tobra_tag_core #(
       for (int f = 0; f < Figures; f++)
         p[f] = table_value[upper - 1][f] + share * (table_value[upper][f] - table_value[upper - 1][f]);
     end
+    t_clock_sl_en      = p[TClockSlEn];
+    t_clock_valid      = p[TClockValid];
+    t_clock_gate_open  = p[TClockGateOpen];
+    t_clock_gate_close = p[TClockGateClose];
+    t_gate_match       = p[TGateMatch];
+    t_miss_match       = p[TMissMatch];
+    t_match_setup      = p[TMatchSetup];
   endtask
 
   // MATCHLINE DISCHARGE

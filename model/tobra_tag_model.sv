@@ -3,7 +3,8 @@
 `timescale 1ns/1ps
 
 module tobra_tag_model #(
-  parameter Parameters = "core_parameters.txt"
+  parameter Parameters = "core_parameters.txt",
+  parameter bit Critical = 1'b0    // the core of the critical-path netlist
 ) (
   input  real         vdd,
   input  logic        CLK,
@@ -19,9 +20,12 @@ module tobra_tag_model #(
 );
 
   // LAUNCH DELAYS
-  // Static timing of the sequencer at the slow library corner gives the
-  // delays from the clock to each core pin. The library stops at 1.08 V, so
-  // they grow by SlowFactor below 1.0 V, as the search bench assumes.
+  // The sequencer's timing path (sl_en, VALID and the MATCH latches) runs
+  // on the block run of its routed cells at the corner, from the parameter
+  // file. Every other output settles a cycle or more before it is used and
+  // takes its delay from static timing at the slow library corner. The
+  // library stops at 1.08 V, so those grow by SlowFactor below 1.0 V, as
+  // the search bench assumes.
   `include "launch.svh"
 
   localparam real SlowFactor = 1.5;
@@ -32,10 +36,12 @@ module tobra_tag_model #(
 
   // SEQUENCER
   logic [3:0]  row_low_q, row_high_q, row_low, row_high;
-  logic [15:0] d_q, d, match_q, miss;
+  logic [15:0] d_q, d, miss;
   logic        wl_en_q, sl_en_q, pre_n_q, we_q, ast_q, ready_q, valid_q;
   logic        wl_en, sl_en, pre_n, we, ast;
   real         busy_until;
+  real         t_clock_sl_en, t_clock_valid, t_clock_gate_open, t_clock_gate_close;
+  real         t_gate_match, t_miss_match, t_match_setup;
 
   tobra_tag_ctrl sequencer (
     .clk        (CLK),
@@ -46,7 +52,7 @@ module tobra_tag_model #(
     .addr       (ADDR),
     .data       (DATA),
     .ready      (ready_q),
-    .match      (match_q),
+    .match      (),
     .valid      (valid_q),
     .row_low    (row_low_q),
     .row_high   (row_high_q),
@@ -64,32 +70,65 @@ module tobra_tag_model #(
   always @(row_high_q) row_high <= #(scale * LaunchRow)  row_high_q;
   always @(wl_en_q)    wl_en    <= #(scale * LaunchWlEn) wl_en_q;
   always @(d_q)        d        <= #(scale * LaunchData) d_q;
-  always @(sl_en_q)    sl_en    <= #(scale * LaunchSlEn) sl_en_q;
   always @(pre_n_q)    pre_n    <= #(scale * LaunchPreN) pre_n_q;
   always @(we_q)       we       <= #(scale * LaunchWe)   we_q;
   always @(ast_q)      ast      <= #(scale * LaunchAst)  ast_q;
+  always @(sl_en_q)    sl_en    <= #(t_clock_sl_en)      sl_en_q;
 
   // CORE
-  tobra_tag_core #(.Parameters(Parameters)) core (
-    .vdd        (vdd),
-    .range_fast (RANGE),
-    .row_low    (row_low),
-    .row_high   (row_high),
-    .wl_en      (wl_en),
-    .d          (d),
-    .sl_en      (sl_en),
-    .pre_n      (pre_n),
-    .we         (we),
-    .ast        (ast),
-    .miss       (miss),
-    .busy_until (busy_until)
+  tobra_tag_core #(.Parameters(Parameters), .Critical(Critical)) core (
+    .vdd                (vdd),
+    .range_fast         (RANGE),
+    .row_low            (row_low),
+    .row_high           (row_high),
+    .wl_en              (wl_en),
+    .d                  (d),
+    .sl_en              (sl_en),
+    .pre_n              (pre_n),
+    .we                 (we),
+    .ast                (ast),
+    .miss               (miss),
+    .busy_until         (busy_until),
+    .t_clock_sl_en      (t_clock_sl_en),
+    .t_clock_valid      (t_clock_valid),
+    .t_clock_gate_open  (t_clock_gate_open),
+    .t_clock_gate_close (t_clock_gate_close),
+    .t_gate_match       (t_gate_match),
+    .t_miss_match       (t_miss_match),
+    .t_match_setup      (t_match_setup)
   );
 
+  // MATCH LATCHES
+  // The latches open on the falling clock edge of the strobe cycle and
+  // close on the rising edge that ends it, each edge late by its gate delay.
+  // A miss that lands while they are open reaches MATCH t_miss_match later,
+  // and one that was there before they opened t_gate_match after the gate.
+  logic        match_gate;
+  logic [15:0] match_late;
+
+  initial begin
+    match_gate = 1'b0;
+    match_late = '1;
+  end
+
+  always @(negedge CLK)
+    if (sequencer.strobe === 1'b1) match_gate <= #(t_clock_gate_open) 1'b1;
+  always @(posedge CLK)
+    match_gate <= #(t_clock_gate_close) 1'b0;
+
+  for (genvar entry = 0; entry < 16; entry++) begin : match_bit
+    always @(posedge match_gate)
+      if (RST_N === 1'b1) match_late[entry] <= #(t_gate_match) ~miss[entry];
+    always @(miss[entry])
+      if (match_gate === 1'b1 && RST_N === 1'b1) match_late[entry] <= #(t_miss_match) ~miss[entry];
+    always @(negedge RST_N)
+      match_late[entry] <= 1'b1;
+  end
+
   // STROBE CHECK
-  // The MATCH latches close at the rising edge that ends a search. A strobe
-  // that comes while an edge is still on its way through the drivers and
-  // matchlines, or within the capture setup of the last miss edge, reads an
-  // unknown vector, which holds until the next strobe.
+  // A miss edge still on its way through the drivers and matchlines, or
+  // landing within the capture setup of the closing, leaves the vector
+  // unknown, which holds until the next strobe.
   real  last_miss_edge;
   logic strobe_late;
 
@@ -100,10 +139,8 @@ module tobra_tag_model #(
 
   always @(miss) last_miss_edge = $realtime;
 
-  always @(posedge CLK) begin
-    if (sequencer.strobe === 1'b1)
-      strobe_late <= ($realtime < busy_until) || ($realtime - last_miss_edge < scale * CaptureSetup);
-  end
+  always @(negedge match_gate)
+    strobe_late = ($realtime - t_match_setup < busy_until) || ($realtime - last_miss_edge < t_match_setup);
 
   // OPERATING RULES
   // Outside 0.9 to 1.32 V, or with RANGE against the supply, every output is
@@ -116,9 +153,10 @@ module tobra_tag_model #(
   logic        ready_out, valid_out;
   logic [15:0] match_out;
 
-  always @(ready_q) ready_out <= #(scale * LaunchValid) ready_q;
-  always @(valid_q) valid_out <= #(scale * LaunchValid) valid_q;
-  always @(match_q or strobe_late) match_out <= #(scale * LaunchMatch) (strobe_late ? 'x : match_q);
+  always @(ready_q) ready_out <= #(scale * LaunchReady) ready_q;
+  always @(valid_q) valid_out <= #(t_clock_valid) valid_q;
+
+  assign match_out = strobe_late ? 'x : match_late;
 
   assign READY = operating ? ready_out : 1'bx;
   assign VALID = operating ? valid_out : 1'bx;

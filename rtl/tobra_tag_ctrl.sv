@@ -44,6 +44,8 @@ module tobra_tag_ctrl (
   logic        load_gated, load_clk, match_clk;
   logic [3:0]  address;
 
+  logic        sl_en_d, strobe_d;    // next states, named for the critical-path bench
+
   assign idle        = ~(precharging | pre_n_q | we_q);
   assign ready       = idle | releasing | strobe;
   assign taken       = ready & req;
@@ -58,6 +60,9 @@ module tobra_tag_ctrl (
   // clock gate on them stopped them between operations, but its delay left
   // the next edge's enable too late at ss, -40 C, 0.9 V, and a request was
   // lost.
+  assign sl_en_d  = (pre_n_q & ~sl_en_q) | (sl_en_q & ~strobe);
+  assign strobe_d = (pre_n_q & ~sl_en_q & range_fast_q) | (sl_en_q & second);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       precharging  <= 1'b0;
@@ -77,8 +82,8 @@ module tobra_tag_ctrl (
       // search
       precharging <= take_search | (precharging & ~range_fast_q & ~second);
       pre_n_q     <= (precharging & (range_fast_q | second)) | (pre_n_q & ~strobe);
-      sl_en_q     <= (pre_n_q & ~sl_en_q) | (sl_en_q & ~strobe);
-      strobe      <= (pre_n_q & ~sl_en_q & range_fast_q) | (sl_en_q & second);
+      sl_en_q     <= sl_en_d;
+      strobe      <= strobe_d;
       valid       <= strobe;
 
       // write

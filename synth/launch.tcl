@@ -57,26 +57,8 @@ proc launch {name ports} {
 }
 
 # LAUNCH
-foreach {name ports} {row {row_low* row_high*} wl_en wl_en data {d[*]} sl_en sl_en pre_n pre_n we we ast ast valid valid} {
+# The searchline enable, VALID and MATCH run as transistors in the
+# critical-path bench and are not timed here.
+foreach {name ports} {row {row_low* row_high*} wl_en wl_en data {d[*]} pre_n pre_n we we ast ast ready ready} {
   launch $name $ports
 }
-
-# MATCH
-# miss is made to arrive while the MATCH latch is open, which gives its
-# delay through the latch. Then it is made to arrive past the closing edge,
-# and the slack tells how late it may come.
-set open_time [expr {0.75 * $period}]
-set_input_delay $open_time -clock clk [get_ports miss*]
-set worst 0.0
-foreach path [find_timing_paths -to [get_ports match*] -path_delay max -group_path_count 16] {
-  set worst [expr {max($worst, $period - [get_property $path slack])}]
-}
-puts [format "launch_match = %.4f" [expr {$worst - $open_time}]]
-
-set late_time [expr {1.25 * $period}]
-set_input_delay $late_time -clock clk [get_ports miss*]
-set latest $late_time
-foreach path [find_timing_paths -from [get_ports miss*] -path_delay max -group_path_count 16] {
-  set latest [expr {min($latest, $late_time + [get_property $path slack])}]
-}
-puts [format "capture_setup = %.4f" [expr {$period - $latest}]]

@@ -47,7 +47,7 @@ class Bench:
 
 
 def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, full_matches=(0,), misses=16,
-          unbroken=False):
+          unbroken=False, strobe_edges=None):
     # Delays run from the searchline rise to the match15 fall of each miss,
     # evaluations from the searchline rise to the miss15 rise, and late_settle
     # adds a miss glitch given as (search, entry, time in window). With
@@ -55,8 +55,9 @@ def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, ful
     delays = delays or [1.0] * misses
     evaluations = evaluations or [EVALUATE] * misses
     valid_edges = valid_edges or [VALID_EDGE] * misses
+    strobe_edges = strobe_edges or {}
     bench = Bench()
-    for name in ["step0", "step1", "ml15"] + [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(16)]:
+    for name in ["step0", "step1", "ml15", "match_gate"] + [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(16)]:
         bench.signal(name, 0.0)
     for name in ["valid", "match15"] + [f"miss{entry}" for entry in range(16)]:
         bench.signal(name, VDD if name in ("valid", "match15") else 0.0)
@@ -74,6 +75,11 @@ def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, ful
         if not (unbroken and index + 1 < len(codes) and codes[index + 1] == code):
             bench.edge(step, start + WINDOW, 0.0)
         bench.edge("valid", start + 0.2, 0.0)
+
+        # MATCH latches open for the half cycle before the strobe edge
+        strobe = strobe_edges.get(index, STROBE_EDGE)
+        bench.edge("match_gate", start + strobe - 0.5, VDD)
+        bench.edge("match_gate", start + strobe, 0.0)
 
         # Searchlines, with a falling edge ahead of each rising one
         lines = range(16) if code == 1 else [bit]
@@ -257,6 +263,18 @@ class TestFigures(SearchCase):
         figures = self.measure(late_settle=(0, 11, 1.45))
         self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 1.45 - SETUP_NS, delta=1e-4)
 
+    def test_strobe_after_valid(self):
+        # The gate may close just after VALID rises on the same clock edge.
+        figures = self.measure(late_settle=(3, 7, 1.4), strobe_edges={3: VALID_EDGE + 0.1})
+        self.assertAlmostEqual(figures["strobe_slack_ns"], VALID_EDGE + 0.1 - 1.4 - SETUP_NS, delta=1e-4)
+
+    def test_strobe_from_gate_not_clock(self):
+        # Closing the latches late gives slack, whatever the clock does.
+        edges = {index: STROBE_EDGE + 0.08 for index in range(17)}
+        figures = self.measure(strobe_edges=edges)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE + 0.08 - 0.6 - 0.03 * 15 - SETUP_NS,
+                               delta=1e-4)
+
     def test_full_match_at_end(self):
         figures = self.measure(full_matches=(16,), delays=[1.6] * 16)
         self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
@@ -334,6 +352,17 @@ class TestFailures(SearchCase):
         write_waveform(self.path, time, signals)
         self.clock = os.path.join(ROOT, "tests", "cases", "clock_cut_off.txt")
         self.assertIn("line 13", self.assertFails())
+
+    def test_missing_gate_column(self):
+        time, signals = build()
+        write_waveform(self.path, time, signals, drop=("match_gate",))
+        self.assertIn("match_gate", self.assertFails())
+
+    def test_gate_never_closes(self):
+        time, signals = build()
+        signals["match_gate"] = np.zeros_like(time)
+        write_waveform(self.path, time, signals)
+        self.assertIn("closing of the MATCH latches", self.assertFails())
 
     def test_no_valid_edge(self):
         time, signals = build()

@@ -17,18 +17,16 @@ PORTS = {
     "ast": "ast",
     "d": "d[*]",
 }
-LAUNCHES = ("row", "wl_en", "data", "sl_en", "pre_n", "we", "ast", "valid", "match")
+LAUNCHES = ("row", "wl_en", "data", "pre_n", "we", "ast", "ready")
 
 # Core-side nodes of each launch group in the search bench.
 NODES = {
     "row": [f"row_low{bit}" for bit in range(4)] + [f"row_high{bit}" for bit in range(4)],
     "wl_en": ["wl_en"],
     "data": [f"d{bit}" for bit in range(16)],
-    "sl_en": ["sl_en"],
     "pre_n": ["pre_n"],
     "we": ["we"],
     "ast": ["ast"],
-    "valid": ["valid"],
 }
 
 
@@ -76,7 +74,6 @@ def static_timing(folder):
         fail(f"no port loads in {folder}/loads.tcl")
     text = run(["sta", "-no_splash", "-exit", "synth/launch.tcl"], ".", str(folder / "sta.log"))
     launches = figures(text, r"^launch_{name} = (\S+)$", LAUNCHES, "static timing")
-    setup = figures(text, r"^{name} = (\S+)$", ["capture_setup"], "static timing")["capture_setup"]
     stages = {}
     for name in NODES:
         found = re.findall(rf"^stage_{name} = (sg13g2_\w+)$", text, re.M)
@@ -86,20 +83,17 @@ def static_timing(folder):
     if not all(0 < value < 2.0 for value in launches.values()):
         fail(f"static timing gives launch delays outside one cycle: {launches}")
 
-    header = ["// Launch delays and the MATCH capture setup in ns at the slow library corner, written by tools/launch_delays.py."]
+    header = ["// Launch delays in ns at the slow library corner, written by tools/launch_delays.py."]
     names = {name: "Launch" + "".join(part.capitalize() for part in name.split("_")) for name in LAUNCHES}
     body = [f"  localparam real {names[name]} = {launches[name]:.4f};" for name in LAUNCHES]
-    body.append(f"  localparam real CaptureSetup = {setup:.4f};")
     (folder / "launch.svh").write_text("\n".join(header + body) + "\n")
-    (folder / "capture.txt").write_text(f"setup_ns = {setup:.4f}\n")
 
     stage_lines = ["* Last stages of the sequencer outputs, written by tools/launch_delays.py"]
     for name, nodes in NODES.items():
         stage_lines += [f"x{node}_stage {node} {node}_seq vdd 0 {stages[name]}" for node in nodes]
-    stage_lines.append("xmatch15_stage match15 match15_seq vdd 0 sg13g2_buf_1")
     (folder / "stages.inc").write_text("\n".join(stage_lines) + "\n")
     print("launch_delays: " + ", ".join(f"{name} {value:.3f} ns" for name, value in launches.items())
-          + f", capture setup {setup:.3f} ns")
+          )
 
 
 def main():

@@ -1,128 +1,108 @@
 `timescale 1ns/1ps
 
-// Search master of the critical-path co-simulation, driving the real-number core in place of the transistors.
+// Search master of the critical-path co-simulation, driving the timed model of the macro in place of the transistors.
 
 module tobra_tag_model_top;
 
   // BENCH CONSTANTS
   // Every master output reaches SPICE CosimDelay late through d_cosim, and
   // its bridge ramps for 50 ps, so it is at half swing BridgeHalf later.
-  // The block runs time the core from that point.
+  // CLK then passes the clock-tree leaf of the transistor deck, whose delay
+  // the block run gives, before it reaches the macro.
   localparam real CosimDelay = 0.25;
   localparam real BridgeHalf = 0.025;
-  localparam real AdcDelay   = 0.001;
   localparam real TimeLimit  = 2000.0;
+  localparam logic [15:0] FullRows = 16'hC003;   // entries 15, 14, 1 and 0
 
-  real vdd, buffer_rise, buffer_fall;
-  logic range_fast, slow;
+  real  vdd, clock_leaf;
+  logic range_fast;
 
-  task automatic read_buffer_delays();
+  task automatic read_leaf_delay();
     int              file, code;
     logic [8*24-1:0] name;
     real             value;
-    buffer_rise = -1.0;
-    buffer_fall = -1.0;
+    clock_leaf = -1.0;
     file = $fopen("core_parameters.txt", "r");
     if (file == 0) $fatal(1, "tobra_tag_model_top: cannot open core_parameters.txt");
     while (!$feof(file)) begin
       code = $fscanf(file, "%s %f\n", name, value);
       if (code != 2) break;
-      if (name == "t_buffer_rise_ns") buffer_rise = value;
-      if (name == "t_buffer_fall_ns") buffer_fall = value;
+      if (name == "t_clock_leaf_ns") clock_leaf = value;
     end
     $fclose(file);
-    if (buffer_rise < 0 || buffer_fall < 0) $fatal(1, "tobra_tag_model_top: no port buffer delays");
+    if (clock_leaf < 0) $fatal(1, "tobra_tag_model_top: no clock leaf delay in core_parameters.txt");
   endtask
 
   initial begin
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "tobra_tag_model_top: no +vdd");
     range_fast = vdd > 1.0;
-    slow       = vdd < 1.0;
-    read_buffer_delays();
+    read_leaf_delay();
   end
 
   // MASTER
-  logic [15:0] miss_in;
-  logic [3:0]  row_low_out, row_high_out;
-  logic [15:0] d_out;
-  logic        wl_en_out, sl_en_out, pre_n_out, we_out, ast_out, match15_out, valid_out;
-  logic        clk_out, done_out;
+  logic [15:0] match;
+  logic        valid, ready;
+  logic        clk_out, rst_n_out, req_out, write_out, done_out;
+  logic [3:0]  addr_out;
+  logic [15:0] data_out;
   logic [1:0]  step_out;
   logic [7:0]  errors_out;
 
-  tobra_tag_rtl master (
-    .miss       (miss_in),
-    .range_fast (range_fast),
-    .slow       (slow),
-    .row_low    (row_low_out),
-    .row_high   (row_high_out),
-    .wl_en      (wl_en_out),
-    .d          (d_out),
-    .sl_en      (sl_en_out),
-    .pre_n      (pre_n_out),
-    .we         (we_out),
-    .ast        (ast_out),
-    .match15    (match15_out),
-    .valid      (valid_out),
-    .clk        (clk_out),
-    .step       (step_out),
-    .done       (done_out),
-    .errors     (errors_out),
-    .strobe_mark()
+  tobra_tag_pins #(.FullRows(FullRows)) master (
+    .match  (match),
+    .valid  (valid),
+    .ready  (ready),
+    .clk    (clk_out),
+    .rst_n  (rst_n_out),
+    .req    (req_out),
+    .write  (write_out),
+    .addr   (addr_out),
+    .data   (data_out),
+    .step   (step_out),
+    .done   (done_out),
+    .errors (errors_out)
   );
 
-  // CORE
-  localparam real Bridge = CosimDelay + BridgeHalf;
+  // PINS
+  logic        clk, rst_n, req, write;
+  logic [3:0]  addr;
+  logic [15:0] data;
 
-  logic [3:0]  row_low, row_high;
-  logic [15:0] d, miss;
-  logic        wl_en, sl_en, pre_n, we, ast;
-  real         busy_until;
-
-  always @(row_low_out)  row_low  <= #(Bridge) row_low_out;
-  always @(row_high_out) row_high <= #(Bridge) row_high_out;
-  always @(wl_en_out)    wl_en    <= #(Bridge) wl_en_out;
-  always @(d_out)        d        <= #(Bridge) d_out;
-  always @(sl_en_out)    sl_en    <= #(Bridge) sl_en_out;
-  always @(pre_n_out)    pre_n    <= #(Bridge) pre_n_out;
-  always @(we_out)       we       <= #(Bridge) we_out;
-  always @(ast_out)      ast      <= #(Bridge) ast_out;
-
-  tobra_tag_core #(.Parameters("core_parameters.txt"), .Critical(1'b1)) core (
-    .vdd        (vdd),
-    .range_fast (range_fast),
-    .row_low    (row_low),
-    .row_high   (row_high),
-    .wl_en      (wl_en),
-    .d          (d),
-    .sl_en      (sl_en),
-    .pre_n      (pre_n),
-    .we         (we),
-    .ast        (ast),
-    .miss       (miss),
-    .busy_until (busy_until)
-  );
-
-  // Each miss reaches the master through its kit buffer and the bridge. The
-  // lines start precharged, as the decks' do. An unknown takes the shorter
-  // delay, so that it can never land after a known level that follows it.
-  initial miss_in = '0;
-
-  function automatic real buffer_delay(input logic value);
-    if (value === 1'b1) return buffer_rise;
-    if (value === 1'b0) return buffer_fall;
-    return (buffer_rise < buffer_fall) ? buffer_rise : buffer_fall;
-  endfunction
-
-  for (genvar entry = 0; entry < 16; entry++) begin : miss_buffer
-    always @(miss[entry])
-      miss_in[entry] <= #(AdcDelay + buffer_delay(miss[entry])) miss[entry];
+  initial begin
+    clk   = 1'b0;
+    rst_n = 1'b0;
+    req   = 1'b0;
+    write = 1'b0;
+    addr  = '0;
+    data  = '0;
   end
+
+  always @(clk_out)   clk   <= #(CosimDelay + BridgeHalf + clock_leaf) clk_out;
+  always @(rst_n_out) rst_n <= #(CosimDelay + BridgeHalf) rst_n_out;
+  always @(req_out)   req   <= #(CosimDelay + BridgeHalf) req_out;
+  always @(write_out) write <= #(CosimDelay + BridgeHalf) write_out;
+  always @(addr_out)  addr  <= #(CosimDelay + BridgeHalf) addr_out;
+  always @(data_out)  data  <= #(CosimDelay + BridgeHalf) data_out;
+
+  // MACRO
+  tobra_tag_model #(.Parameters("core_parameters.txt"), .Critical(1'b1)) model (
+    .vdd   (vdd),
+    .CLK   (clk),
+    .RST_N (rst_n),
+    .RANGE (range_fast),
+    .REQ   (req),
+    .WRITE (write),
+    .ADDR  (addr),
+    .DATA  (data),
+    .READY (ready),
+    .MATCH (match),
+    .VALID (valid)
+  );
 
   // EVENT LOG
   // Times and names as the measurement of the transistor run reads them:
-  // VALID and MATCH at the port after their buffers, SL and SLB at the
-  // drivers, miss at the sense outputs and the clock at the digital node.
+  // VALID and MATCH at the ports, the MATCH latch gate, SL and SLB at the
+  // drivers, miss at the sense outputs and the clock at the macro pin.
   int event_file;
 
   initial begin
@@ -138,31 +118,28 @@ module tobra_tag_model_top;
     $fdisplay(event_file, "%.4f %s %s", $realtime, name, level(value));
   endtask
 
-  logic valid_port, match15_port, clk_node;
   logic [1:0] step_node;
 
-  always @(valid_out)   valid_port   <= #(Bridge + buffer_delay(valid_out)) valid_out;
-  always @(match15_out) match15_port <= #(Bridge + buffer_delay(match15_out)) match15_out;
-  always @(clk_out)     clk_node     <= #(CosimDelay) clk_out;
-  always @(step_out)    step_node    <= #(Bridge) step_out;
+  always @(step_out) step_node <= #(CosimDelay + BridgeHalf) step_out;
 
-  always @(valid_port)   log_event("valid", valid_port);
-  always @(match15_port) log_event("match15", match15_port);
-  always @(clk_node)     log_event("clk", clk_node);
+  always @(valid)            log_event("valid", valid);
+  always @(match[15])        log_event("match15", match[15]);
+  always @(model.match_gate) log_event("match_gate", model.match_gate);
+  always @(clk)              log_event("clk", clk);
   always @(step_node) begin
     log_event("step0", step_node[0]);
     log_event("step1", step_node[1]);
   end
 
-  always @(core.sl_on or core.key) begin
+  always @(model.core.sl_on or model.core.key) begin
     for (int bit_index = 0; bit_index < 16; bit_index++) begin
-      log_event($sformatf("sl%0d", bit_index), core.sl_on & core.key[bit_index]);
-      log_event($sformatf("slb%0d", bit_index), core.sl_on & ~core.key[bit_index]);
+      log_event($sformatf("sl%0d", bit_index), model.core.sl_on & model.core.key[bit_index]);
+      log_event($sformatf("slb%0d", bit_index), model.core.sl_on & ~model.core.key[bit_index]);
     end
   end
 
   for (genvar entry = 0; entry < 16; entry++) begin : miss_log
-    always @(miss[entry]) log_event($sformatf("miss%0d", entry), miss[entry]);
+    always @(model.core.miss[entry]) log_event($sformatf("miss%0d", entry), model.core.miss[entry]);
   end
 
   // END

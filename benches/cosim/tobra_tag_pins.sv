@@ -2,7 +2,9 @@
 
 // Bench master on the macro pins, for the decks that run the mapped sequencer as transistors.
 
-module tobra_tag_pins (
+module tobra_tag_pins #(
+  parameter logic [15:0] FullRows = 16'hFFFF    // entries that hold a real cell in every bit
+) (
   input  wire  [15:0] match,
   input  wire         valid,
   input  wire         ready,
@@ -29,7 +31,6 @@ module tobra_tag_pins (
   localparam real CosimDelay   = 0.25;    // delay=250p on the decks' d_cosim model line
   localparam real RequestDelay = 0.5;
   localparam real DataDelay    = 2.0;
-  localparam logic [15:0] FullRows = 16'hFFFF;
 
   logic        clock, clock_run;
   logic        req_next, write_next;

@@ -3,7 +3,8 @@
 // Bench master around the sequencer RTL, for the critical-path decks that run the core alone.
 
 module tobra_tag_rtl (
-  input  wire  [15:0] miss,
+  input  wire  [15:0] match,
+  input  wire         valid,
   input  wire         range_fast,
   input  wire         slow,          // high below 1.0 V supply
 
@@ -11,47 +12,53 @@ module tobra_tag_rtl (
   output logic [3:0]  row_high,
   output logic        wl_en,
   output logic [15:0] d,
-  output logic        sl_en,
   output logic        pre_n,
   output logic        we,
   output logic        ast,
-  output logic        match15,
-  output logic        valid,
+  output logic        sl_en_d,
+  output logic        strobe_d,
+  output logic        rst_n,
 
   output logic        clk,
   output logic [1:0]  step,
   output logic        done,
-  output logic [7:0]  errors,
-  output logic        strobe_mark
+  output logic [7:0]  errors
 );
 
   // BENCH CONSTANTS
-  // The launch delays come from static timing of the mapped sequencer at
-  // the slow library corner, each output loaded by the core inputs it
-  // drives (build/sta/launch.svh). The library has no corner below 1.08 V,
-  // so they are scaled by SlowFactor in the low range.
+  // The deck runs the search timing path as transistors of the routed
+  // sequencer (the sl_en, strobe and VALID flops, the MATCH latches and
+  // their gate), clocked through a clock-tree leaf from clk, with their
+  // data inputs from the next states here. Every other output settles a
+  // cycle or more before it is used, and leaves after its launch delay
+  // from static timing of the routed sequencer at the slow library corner,
+  // each output loaded by the core inputs it drives (build/sta/launch.svh).
+  // The library has no corner below 1.08 V, so they are scaled by
+  // SlowFactor in the low range.
   `include "launch.svh"
 
   localparam real SlowFactor   = 1.5;
   localparam real HalfPeriod   = 1.0;
   localparam real CosimDelay   = 0.25;    // delay=250p on the decks' d_cosim model line
   localparam real DataDelay    = 2.0;
+  localparam real NextState    = 0.5;     // a flop's data input settles well after its hold
   localparam logic [15:0] FullRows = 16'hC003;   // entries 15, 14, 1 and 0
 
   // SEQUENCER
-  logic        clock, clock_run, rst_n;
+  logic        clock, clock_run;
   logic        req_next, write_next;
   logic [3:0]  addr_next, addr;
   logic [15:0] data_next, data;
   logic [3:0]  row_low_int, row_high_int;
-  logic [15:0] d_int, match_int;
-  logic        wl_en_int, sl_en_int, pre_n_int, we_int, ast_int, valid_int, ready_int;
+  logic [15:0] d_int;
+  logic        wl_en_int, pre_n_int, we_int, ast_int, ready_int;
   logic        ready_seen, valid_seen;
   logic [15:0] match_seen;
 
+  // MATCH and VALID are read from the transistor path, READY from the RTL.
   assign ready_seen = ready_int;
-  assign valid_seen = valid_int;
-  assign match_seen = match_int;
+  assign valid_seen = valid;
+  assign match_seen = match;
 
   tobra_tag_ctrl sequencer (
     .clk        (clock),
@@ -62,17 +69,17 @@ module tobra_tag_rtl (
     .addr       (addr),
     .data       (data),
     .ready      (ready_int),
-    .match      (match_int),
-    .valid      (valid_int),
+    .match      (),
+    .valid      (),
     .row_low    (row_low_int),
     .row_high   (row_high_int),
     .wl_en      (wl_en_int),
     .d          (d_int),
-    .sl_en      (sl_en_int),
+    .sl_en      (),
     .pre_n      (pre_n_int),
     .we         (we_int),
     .ast        (ast_int),
-    .miss       (miss)
+    .miss       (16'h0000)
   );
 
   `include "tobra_tag_program.svh"
@@ -89,13 +96,12 @@ module tobra_tag_rtl (
   always @(data_next) data <= #(DataDelay) data_next;
 
   // CLOCK TO OUTPUT
-  // d_cosim adds its delay parameter to every output but passes miss on
-  // time, so outputs leave here CosimDelay early and reach the core one
-  // launch delay after the edge. An output launched sooner than CosimDelay
-  // leaves at once, since Icarus never carries out a negative delay. The
-  // step, done and errors probes change on clock and reach SPICE CosimDelay
-  // late. Nonblocking assignments with an intra-assignment delay act as
-  // transport delays.
+  // d_cosim adds its delay parameter to every output, so outputs leave here
+  // CosimDelay early and reach the core one launch delay after the edge. An
+  // output launched sooner than CosimDelay leaves at once, since Icarus
+  // never carries out a negative delay. The step, done and errors probes
+  // change on clock and reach SPICE CosimDelay late. Nonblocking assignments
+  // with an intra-assignment delay act as transport delays.
   // As d_cosim's source reads, it stops Icarus at each output time and lets
   // it run on only at the next SPICE step, so outputs closer together than a
   // step put Icarus a step further behind at each, and once it lags by more
@@ -103,9 +109,8 @@ module tobra_tag_rtl (
   // and on a 50 ps grid VALID went missing from 4 of 22 searches at ss,
   // -40 C, 0.9 V (Icarus raised it, SPICE never saw it). So every output
   // lands on a grid of absolute time as fine as the decks' largest time step
-  // (.tran 0.25n), and one step never holds two output times. Each launch
-  // is then up to 250 ps late, on the pessimistic side of t_search and of
-  // the strobe slack.
+  // (.tran 0.25n), and one step never holds two output times. None of these
+  // outputs is on the search timing path.
   localparam real LaunchGrid = 0.25;
 
   real scale;
@@ -124,38 +129,23 @@ module tobra_tag_rtl (
     row_high = '0;
     wl_en    = 1'b0;
     d        = '0;
-    sl_en    = 1'b0;
     pre_n    = 1'b0;
     we       = 1'b0;
     ast      = 1'b0;
-    match15  = 1'b0;
-    valid    = 1'b0;
+    sl_en_d  = 1'b0;
+    strobe_d = 1'b0;
   end
 
   always @(row_low_int)  row_low  <= #(after_edge(LaunchRow)) row_low_int;
   always @(row_high_int) row_high <= #(after_edge(LaunchRow)) row_high_int;
   always @(wl_en_int)    wl_en    <= #(after_edge(LaunchWlEn)) wl_en_int;
   always @(d_int)        d        <= #(after_edge(LaunchData)) d_int;
-  always @(sl_en_int)    sl_en    <= #(after_edge(LaunchSlEn)) sl_en_int;
   always @(pre_n_int)    pre_n    <= #(after_edge(LaunchPreN)) pre_n_int;
   always @(we_int)       we       <= #(after_edge(LaunchWe)) we_int;
   always @(ast_int)      ast      <= #(after_edge(LaunchAst)) ast_int;
-  always @(match_int)    match15  <= #(after_edge(LaunchMatch)) match_int[15];
-  always @(valid_int)    valid    <= #(after_edge(LaunchValid)) valid_int;
 
-  // STROBE MARK
-  // The bridges hand an edge of miss to Icarus only at SPICE's next time
-  // point, up to a step of 0.25 ns late, so an entry that settled 0.18 ns
-  // ahead of the strobe edge at ss, -40 C, 1.08 V reached the MATCH latch
-  // after it had closed. strobe_mark moves MarkLead ahead of every strobe
-  // edge, and its bridge in the deck puts a time point there, one in each
-  // search.
-  localparam real MarkLead = 0.02;
-
-  initial strobe_mark = 1'b0;
-
-  always @(posedge sequencer.strobe)
-    strobe_mark <= #(2 * HalfPeriod - CosimDelay - MarkLead) ~strobe_mark;
+  always @(sequencer.sl_en_d)  sl_en_d  <= #(after_edge(NextState)) sequencer.sl_en_d;
+  always @(sequencer.strobe_d) strobe_d <= #(after_edge(NextState)) sequencer.strobe_d;
 
   // CLOCK AND RESET
   // Rising edges of clock fall on odd nanoseconds and reset ends at 4 ns.
@@ -173,6 +163,8 @@ module tobra_tag_rtl (
     end
   end
 
+  // rst_n also resets the transistor flops and latches, which it reaches
+  // CosimDelay later than the RTL.
   initial begin
     rst_n = 1'b0;
     #(4 * HalfPeriod) rst_n = 1'b1;
