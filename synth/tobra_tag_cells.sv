@@ -1,4 +1,4 @@
-// Kit cells behind the sequencer's clock gates and enable buffers, read by synthesis in place of their RTL.
+// Kit cells behind the sequencer's clock gates, enable buffers, launch flop and reset latches, read by synthesis in place of their RTL.
 
 module tobra_tag_clock_gate (
   input  logic clk,
@@ -22,6 +22,22 @@ module tobra_tag_buffer #(
     else if (Drive >= 4) begin : strength4 sg13g2_buf_4 stage (.A(a), .X(y)); end
     else if (Drive >= 2) begin : strength2 sg13g2_buf_2 stage (.A(a), .X(y)); end
     else                 begin : strength1 sg13g2_buf_1 stage (.A(a), .X(y)); end
+  endgenerate
+
+endmodule
+
+module tobra_tag_flop #(
+  parameter int Drive = 1
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+  generate
+    if (Drive >= 2) begin : strength2 sg13g2_dfrbpq_2 stage (.CLK(clk), .RESET_B(rst_n), .D(d), .Q(q)); end
+    else            begin : strength1 sg13g2_dfrbpq_1 stage (.CLK(clk), .RESET_B(rst_n), .D(d), .Q(q)); end
   endgenerate
 
 endmodule
