@@ -86,10 +86,13 @@ it.
      - Nothing times the sequencer at 0.9 V.
      - medium
      - Setup margin of 0.8 ns at the slow library corner, and a transistor run of the
-       routed netlist at 0.9 V. The routed sequencer keeps 0.35 ns, set by sl_en into
-       the core's share of the one-cycle fast window, which is not used at 0.9 V;
-       register-to-register paths keep 0.92 ns.
-     - flow bench, row logic_setup_margin (missed, on the pending list); crossing runs
+       routed netlist at 0.9 V. The routed sequencer keeps 0.534 ns (commit d140d70),
+       set by the MATCH gate's half-cycle check, and sl_en into the core's share of the
+       one-cycle fast window keeps 0.541 ns. That window is not used at 0.9 V, and no kit
+       flop's output comes within the 0.2 ns that 0.8 ns needs there, so the row is out
+       of reach. Register-to-register paths keep 0.95 ns.
+     - flow bench, row logic_setup_margin (missed and out of reach after three
+       attempts, on the pending list); crossing runs
        of the routed netlist at ss_cold and sf_cold, 0.9 V (doc/crossings.rst)
    * - R1
      - Low range, sf_cold, 0.9 V. With AST rising together with WL, the clamp opens while

@@ -360,7 +360,8 @@ Setup margin of the routed sequencer
 ------------------------------------
 
 The plan keeps 0.8 ns of setup slack at the slow library corner (logic_setup_margin),
-to cover the 1.5 times slower cells expected at 0.9 V. Two attempts are recorded.
+to cover the 1.5 times slower cells expected at 0.9 V. Three attempts are recorded, and
+the third shows the figure out of reach inside the one-cycle fast window.
 
 1. The stock flow with its own synthesis, no clock tree (a three-buffer tree made every
    launch 0.35 ns later, and the untuned step built 21 buffers), and sl_en constrained
@@ -372,11 +373,68 @@ to cover the 1.5 times slower cells expected at 0.9 V. Two attempts are recorded
 2. The same flow on the Yosys netlist (SYNTH_NETLIST_FILES), 90 cells against 99: worst
    slack 0.40 ns, with the register-to-register paths at 0.52 ns, so that netlist was
    not taken.
+3. A faster sl_en path. In the first design the sl_en flop drove its buf_4 and five
+   next-state gates, 23.2 fF with their wire, so its clock to Q took 0.350 ns and the
+   port saw sl_en at 0.654 ns. The flop now drives its buffer alone and the next-state
+   logic reads the buffered net. Each step was routed and timed with the flow bench
+   (`signoff sim signoff/tobra_tag.toml flow --corner tt`), from commit f8b4582 to
+   commit d140d70, which holds the last:
 
-The path that sets the figure is the one that the fast window needs at 1.08 V and above:
-the core takes about 1.3 ns of the 2 ns cycle from the sl_en pin (search bench,
-ss_cold, 1.08 V), which leaves the sequencer's launch about 0.7 ns. At 0.9 V the
-evaluate window is three cycles and the path has more than 4 ns. Meeting 0.8 ns on it
-would need a two-cycle fast window, which puts t_search near 3.8 ns against the
-specification's 3 ns (design review, finding 19), so the row stays on the pending list
-with its figure. The routed netlist runs at 0.9 V as transistors in the crossing runs.
+   .. list-table::
+      :header-rows: 1
+
+      * - Design
+        - sl_en arrival
+        - sl_en slack
+        - Worst slack
+      * - dfrbpq_1 into buf_4 and the next-state gates (attempt 1)
+        - 0.654 ns
+        - 0.346 ns
+        - 0.346 ns
+      * - dfrbpq_1 into buf_4 alone
+        - 0.530 ns
+        - 0.470 ns
+        - 0.470 ns
+      * - dfrbpq_1 into buf_8 alone
+        - 0.470 ns
+        - 0.530 ns
+        - 0.530 ns
+      * - dfrbpq_2 into buf_8 alone (taken)
+        - 0.459 ns
+        - 0.541 ns
+        - 0.534 ns
+
+   The worst path is now the MATCH gate's half-cycle check (strobe flop, inverter and
+   nor2 against the falling edge) at 0.534 ns. A buf_16 in place of the buf_8 made the
+   path 37 ps longer after a dfrbpq_1 and 5 ps longer after a dfrbpq_2 in OpenSTA on the
+   same routed netlist, because its input loads the flop, so it was not routed. The buffer sits about 20 um from the sl_en pin and that
+   wire adds 8 ps, so pin placement was left to the flow. The design taken costs no met
+   row. Against commit f8b4582, search_energy is 4.815 pJ against 4.870 (tt, 1.2 V),
+   standby_current 6.715 uA against 6.646 (ff_hot, 125 C, 0.9 V), and at ss_cold,
+   1.08 V the strobe slack is 0.360 ns against 0.239 with 0 errors (`signoff sim` of the
+   energy, standby and search benches on both commits). The buf_8 in the search bench's
+   transistor stage brings the searchlines up 0.12 ns sooner, so t_search, which runs
+   from the searchline edge, grows from 1.646 to 1.748 ns of its 3.0 ns.
+
+The figure cannot reach 0.8 ns inside the one-cycle window. The output delay leaves sl_en
+1.0 ns of the 2.0 ns cycle, so 0.8 ns of slack needs sl_en at the port 0.2 ns after the
+clock edge, derate included. synth/least_launch.tcl times every kit flop of the slow
+Liberty (1.08 V, 125 C) with an ideal clock edge and the 5% derate:
+
+- Into 1 fF, with nothing after it, the fastest flop output is the Q_N of sg13g2_sdfrbp_1
+  at 0.219 ns (its earlier edge 0.206 ns), then dfrbp_1 Q_N at 0.226 ns and dfrbpq_1 Q
+  at 0.243 ns. Not even a flop alone arrives within 0.2 ns.
+- Into the 78.9 fF of the core, with no wire, every flop on its own, through one buffer
+  or one inverter of each size, and through two inverters (354 paths), the least
+  arrival is 0.418 ns (dfrbpq_2 into an inv_8, which inverts sl_en, and 0.391 ns on
+  the earlier edge of sdfrbp_2 Q_N into an inv_4). With sl_en kept high-active it is
+  0.434 ns (dfrbpq_2, inv_4, inv_8), and 0.438 ns through a buf_8. So the path can keep
+  at most 0.58 ns, and the routed 0.541 ns is within 41 ps of that.
+
+The MATCH gate's check has the same 1.0 ns and starts at a flop, so the same bound holds
+for it. The 0.8 ns could come only from launching sl_en before the edge, from a latch in
+the gap cycle, which would lengthen t_search one for one to about 2.65 ns of its 3.0 ns at
+ss_cold, 1.08 V, or from a two-cycle fast window, which puts t_search near 3.8 ns (design
+review, finding 19). Neither is taken. At 0.9 V the evaluate window is three cycles and
+the path has more than 4 ns, and the routed netlist runs at 0.9 V as transistors in the
+crossing runs. The row stands unmet with its three attempts.

@@ -189,21 +189,31 @@ still maps rtl/ on its own (synth/synth.tcl), which gives the subcircuit its por
 and a first cell count.
 
 The flow builds no clock tree. CLK is a leaf of the chip's clock tree, and the load and
-MATCH latch gates keep the buffers they were sized with, as do the five enable buffers.
-The port loads are the ones that the port probe measures on the core. The flow bench
-(tools/flow_report.py) prints the worst setup and hold slack over both corners, each
-timed with its own library, and the violations that detailed routing left.
+MATCH latch gates keep the buffers they were sized with, as do the five enable buffers
+and the sl_en flop. The port loads are the ones that the port probe measures on the
+core. The flow bench (tools/flow_report.py) prints the worst setup and hold slack over
+both corners, each timed with its own library, and the violations that detailed routing
+left.
+
+sl_en raises the searchlines in the one-cycle evaluate window, so its path is the
+shortest we could make it: a dfrbpq_2 that drives only a buf_8, with the next-state
+logic reading the buffered net. At commit d140d70 the flow bench gives 0.534 ns of
+setup slack at the slow corner, set by the MATCH gate's half-cycle check, with sl_en at
+0.541 ns and 0.103 ns of hold slack. The plan's 0.8 ns would need sl_en at the port 0.2
+ns after the edge, sooner than any kit flop's output even unloaded (synth/least_launch.tcl),
+so that row stands unmet with three attempts (design failures, "Setup margin of the
+routed sequencer").
 
 The routed list, from build/synth/cells.md:
 
 | Cell | Kind | Count |
 | --- | --- | --- |
-| sg13g2_dfrbpq_1 | flop | 11 |
+| sg13g2_dfrbpq_1, dfrbpq_2 (sl_en) | flop | 10, 1 |
 | sg13g2_dlhq_1 (data and address register) | latch | 20 |
 | sg13g2_dlhr_1 (MATCH register) | latch | 16 |
 | sg13g2_lgcp_1 | clock gate | 1 |
-| sg13g2_buf_4, buf_2 (enable, load and MATCH gate buffers) | gate | 3, 4 |
-| sg13g2_inv_1, nand2_1, nand2_2, nand3_1, nor2_1, nor2b_1, a21oi_1, o21ai_1, nor2_2, a21o_1, inv_2, nand2b_1, nand3b_1, nor3_1 | gate | 8, 7, 4, 4, 4, 4, 3, 3, 2, 1, 1, 1, 1, 1 |
+| sg13g2_buf_8 (sl_en), buf_4, buf_2 (enable, load and MATCH gate buffers) | gate | 1, 2, 4 |
+| sg13g2_nand2_1, inv_1, nand2_2, nand3_1, nor2_1, nor2b_1, a21oi_1, o21ai_1, nor2_2, a21o_1, inv_2, nand2b_1, nand3b_1, nor3_1 | gate | 8, 7, 4, 4, 4, 4, 3, 3, 2, 1, 1, 1, 1, 1 |
 
 That is 11 flops, 36 latches, 1 clock gate and 51 other gates, 99 cells against 90 in the
 Yosys mapping. The flow adds no buffer, but its ABC script maps the next-state logic into
@@ -341,7 +351,7 @@ klayout Python module, Python 3 with NumPy, GNU make and the IHP SG13G2 kit unde
 | rtl/ | the sequencer |
 | model/ | the timed real-number model of the core and of the macro |
 | flow/ | the OpenROAD flow's configuration, constraints and hooks, and the static timing of the flow bench |
-| synth/ | the Yosys mapping script, the kit cells behind the clock gate, buffers and reset latches, the static-timing script and the port-load probe |
+| synth/ | the Yosys mapping script, the kit cells behind the clock gate, buffers, sl_en flop and reset latches, the static-timing scripts (launch delays, least sl_en arrival) and the port-load probe |
 | layout/ | Magic Tcl of the bitcell and the 16 x 16 array |
 | benches/ | ngspice decks and bench scripts, the co-simulation masters, the model and logic benches, and the bench includes typed out by `tools/make_netlists.py` |
 | measure/ | noise-margin, search-time and pulse extraction, the model bench's block parameters and comparison, and the cell-device lookup |
