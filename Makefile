@@ -57,7 +57,7 @@ $(SEQUENCER): build/flow/tobra_tag_ctrl.json build/synth/tobra_tag_ctrl.json too
 # sequencer as transistors: the sl_en, strobe and VALID flops, the MATCH
 # latches, their gate and buffers, and every cell that loads their nets.
 $(TIMING): build/flow/tobra_tag_ctrl.json tools/timing_slice.py tools/sequencer_netlist.py
-	$(PYTHON) tools/timing_slice.py $< $(ROUTED:.v=.spef) $(STDCELL)/spice/sg13g2_stdcell.spice $@ --inputs sl_en_d strobe_d
+	$(PYTHON) tools/timing_slice.py $< $(ROUTED:.v=.spef) $(STDCELL)/spice/sg13g2_stdcell.spice $@ --inputs sl_en_buffer.a=sl_en_next strobe=strobe_next
 
 # LAUNCH DELAYS
 # Static timing of the routed sequencer into the core's measured port loads,

@@ -20,11 +20,11 @@ xrst_n_stage rst_n rst_n_seq vdd 0 sg13g2_buf_1
 * sl_en rises at the edge of 3 ns and falls at 5 ns. The strobe is high
 * from 5 to 7 ns and from 9 to 11 ns, so VALID rises at 7 and 11 ns and
 * the MATCH latches are open from 6 to 7 ns and from 10 to 11 ns.
-vsl_en_d sl_en_d_seq 0 pwl(0 0 2n 0 {2n+t_edge} {vdd} 4n {vdd} {4n+t_edge} 0)
-xsl_en_d_stage sl_en_d sl_en_d_seq vdd 0 sg13g2_buf_1
-vstrobe_d strobe_d_seq 0 pwl(0 0 4n 0 {4n+t_edge} {vdd} 6n {vdd} {6n+t_edge} 0
+vsl_en_next sl_en_next_seq 0 pwl(0 0 2n 0 {2n+t_edge} {vdd} 4n {vdd} {4n+t_edge} 0)
+xsl_en_next_stage sl_en_next sl_en_next_seq vdd 0 sg13g2_buf_1
+vstrobe_next strobe_next_seq 0 pwl(0 0 4n 0 {4n+t_edge} {vdd} 6n {vdd} {6n+t_edge} 0
 + 8n 0 {8n+t_edge} {vdd} 10n {vdd} {10n+t_edge} 0)
-xstrobe_d_stage strobe_d strobe_d_seq vdd 0 sg13g2_buf_1
+xstrobe_next_stage strobe_next strobe_next_seq vdd 0 sg13g2_buf_1
 
 * MISS
 * In the first window miss14 is high before the latches open and miss15
@@ -72,7 +72,7 @@ xmiss15_stage miss15 miss15_seq vdd 0 sg13g2_buf_1
 
 * TIMING PATH
 xtiming clk rst_n miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 miss8 miss9 miss10 miss11
-+ miss12 miss13 miss14 miss15 sl_en_d strobe_d sl_en valid match0 match1 match2 match3 match4
++ miss12 miss13 miss14 miss15 sl_en_next strobe_next sl_en valid match0 match1 match2 match3 match4
 + match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 match_gate
 + vdd 0 tobra_tag_timing
 

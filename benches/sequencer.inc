@@ -9,8 +9,8 @@ aseq [ dig_match15 dig_match14 dig_match13 dig_match12 dig_match11 dig_match10 d
 + dig_valid dig_range dig_slow ]
 + [ dig_row_low3 dig_row_low2 dig_row_low1 dig_row_low0 dig_row_high3 dig_row_high2 dig_row_high1
 + dig_row_high0 dig_wl_en dig_d15 dig_d14 dig_d13 dig_d12 dig_d11 dig_d10 dig_d9 dig_d8 dig_d7
-+ dig_d6 dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0 dig_pre_n dig_we dig_ast dig_sl_en_d
-+ dig_strobe_d dig_rst_n dig_clk dig_step1 dig_step0 dig_done dig_err7 dig_err6 dig_err5 dig_err4
++ dig_d6 dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0 dig_pre_n dig_we dig_ast dig_sl_en_next
++ dig_strobe_next dig_rst_n dig_clk dig_step1 dig_step0 dig_done dig_err7 dig_err6 dig_err5 dig_err4
 + dig_err3 dig_err2 dig_err1 dig_err0 ]
 + tobra_tag_seq
 
@@ -40,14 +40,14 @@ aout_dac [ dig_row_low3 dig_row_low2 dig_row_low1 dig_row_low0 dig_row_high3 dig
 * nets and the routed wires (build/synth/tobra_tag_timing.sp). CLK comes
 * through a clock-tree leaf as on the macro pin. The flops' data inputs
 * settle a cycle before the edge that takes them.
-aclock_dac [ dig_clk dig_rst_n dig_sl_en_d dig_strobe_d ]
-+ [ clk_leaf rst_n_seq sl_en_d_seq strobe_d_seq ] seq_dac
+aclock_dac [ dig_clk dig_rst_n dig_sl_en_next dig_strobe_next ]
++ [ clk_leaf rst_n_seq sl_en_next_seq strobe_next_seq ] seq_dac
 xclk_leaf clk clk_leaf vdd 0 sg13g2_buf_8
 xrst_n_stage rst_n rst_n_seq vdd 0 sg13g2_buf_1
-xsl_en_d_stage sl_en_d sl_en_d_seq vdd 0 sg13g2_buf_1
-xstrobe_d_stage strobe_d strobe_d_seq vdd 0 sg13g2_buf_1
+xsl_en_next_stage sl_en_next sl_en_next_seq vdd 0 sg13g2_buf_1
+xstrobe_next_stage strobe_next strobe_next_seq vdd 0 sg13g2_buf_1
 xtiming clk rst_n miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 miss8 miss9 miss10 miss11
-+ miss12 miss13 miss14 miss15 sl_en_d strobe_d sl_en valid match0 match1 match2 match3 match4
++ miss12 miss13 miss14 miss15 sl_en_next strobe_next sl_en valid match0 match1 match2 match3 match4
 + match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 match_gate
 + vdd 0 tobra_tag_timing
 

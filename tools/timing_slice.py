@@ -13,7 +13,6 @@ TOP = "tobra_tag_ctrl"
 SLICE = "tobra_tag_timing"
 OUTPUTS = ["sl_en", "valid"] + [f"match{entry}" for entry in range(16)]
 FIXED_INPUTS = ["clk", "rst_n"] + [f"miss{entry}" for entry in range(16)]
-FLOP = re.compile(r"^(?P<register>.+)\$_DFF\w*$")
 
 
 # NETS
@@ -109,8 +108,10 @@ def walk(cells, ports, driven):
     return inside
 
 
-def boundary(cells, inside, driven, ports):
-    # Flop data inputs not driven inside the slice come from the bench.
+def boundary(cells, inside, driven, ports, aliases, wanted):
+    # Flop data inputs not driven inside the slice come from the bench. Each
+    # flop is known by a name of the net on its output, since the flow keeps
+    # no register names for the kit flops that the RTL places itself.
     inputs = {}
     for label in sorted(inside):
         cell = cells[label]
@@ -119,11 +120,12 @@ def boundary(cells, inside, driven, ports):
         bit = cell["connections"]["D"][0]
         if driven.get(bit) in inside or bit in ports:
             continue
-        match = FLOP.match(label)
-        if not match:
-            raise NetlistError(f"flop {label} has no register name")
-        register = match.group("register").removesuffix("_q")
-        inputs[bit] = f"{register}_d"
+        names = aliases.get(cell["connections"]["Q"][0], [])
+        found = [wanted[name] for name in names if name in wanted]
+        if len(found) != 1:
+            raise NetlistError(f"flop {label} drives {', '.join(names) or 'an unnamed net'}, "
+                               f"not one of {', '.join(wanted)}")
+        inputs[bit] = found[0]
     return inputs
 
 
@@ -140,15 +142,17 @@ def load_cells(cells, inside, slice_bits):
     return loads
 
 
-def write_slice(module, pins, caps, expected):
+def write_slice(module, pins, caps, wanted):
     cells = module["cells"]
     ports = port_bits(module)
     driven = drivers(cells)
+    aliases = net_aliases(module)
     inside = walk(cells, ports, driven)
-    inputs = boundary(cells, inside, driven, ports)
-    if sorted(inputs.values()) != sorted(expected):
+    inputs = boundary(cells, inside, driven, ports, aliases, wanted)
+    expected = sorted(wanted.values())
+    if sorted(inputs.values()) != expected:
         raise NetlistError(f"the timing path starts at {', '.join(sorted(inputs.values())) or 'no flop'}, "
-                           f"expected {', '.join(sorted(expected))}")
+                           f"expected {', '.join(expected)}")
 
     gates = {cells[label]["connections"]["GATE"][0] for label in inside if kind(cells[label]["type"]) == "latch"}
     if len(gates) != 1:
@@ -188,7 +192,6 @@ def write_slice(module, pins, caps, expected):
         count["path" if label in inside else "load"] += 1
 
     # Routed wires of every net of the path
-    aliases = net_aliases(module)
     wires = []
     for bit in sorted(slice_bits):
         found = [caps[alias] for alias in aliases.get(bit, []) if alias in caps]
@@ -196,7 +199,7 @@ def write_slice(module, pins, caps, expected):
             raise NetlistError(f"net {names.get(bit, bit)} of the timing path has no wire in the SPEF")
         wires.append(f"cwire_{names.setdefault(bit, f'n{bit}')} {names[bit]} vss {found[0] * 1000:.3f}f")
 
-    order = FIXED_INPUTS + sorted(expected) + OUTPUTS + ["match_gate"]
+    order = FIXED_INPUTS + expected + OUTPUTS + ["match_gate"]
     return lines, wires, order, count
 
 
@@ -206,13 +209,17 @@ def main():
     parser.add_argument("spef", help="the routed wires")
     parser.add_argument("stdcells", help="the kit's stdcell SPICE netlist")
     parser.add_argument("spice", help="subcircuit to write")
-    parser.add_argument("--inputs", nargs="+", required=True, help="flop data inputs that the bench drives")
+    parser.add_argument("--inputs", nargs="+", required=True, metavar="OUTPUT=INPUT",
+                        help="flops whose data inputs the bench drives, by a name of their output net")
     options = parser.parse_args()
+    wanted = dict(pair.split("=", 1) for pair in options.inputs if "=" in pair)
+    if len(wanted) != len(options.inputs):
+        sys.exit("timing_slice: --inputs takes OUTPUT=INPUT pairs")
 
     try:
         pins = kit_pins(options.stdcells)
         module = json.loads(Path(options.json).read_text())["modules"][TOP]
-        lines, wires, order, count = write_slice(module, pins, spef_caps(options.spef), options.inputs)
+        lines, wires, order, count = write_slice(module, pins, spef_caps(options.spef), wanted)
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"timing_slice: cannot read a netlist: {error}")
     except NetlistError as error:

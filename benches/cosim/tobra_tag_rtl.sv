@@ -15,8 +15,8 @@ module tobra_tag_rtl (
   output logic        pre_n,
   output logic        we,
   output logic        ast,
-  output logic        sl_en_d,
-  output logic        strobe_d,
+  output logic        sl_en_next,
+  output logic        strobe_next,
   output logic        rst_n,
 
   output logic        clk,
@@ -132,8 +132,8 @@ module tobra_tag_rtl (
     pre_n    = 1'b0;
     we       = 1'b0;
     ast      = 1'b0;
-    sl_en_d  = 1'b0;
-    strobe_d = 1'b0;
+    sl_en_next  = 1'b0;
+    strobe_next = 1'b0;
   end
 
   always @(row_low_int)  row_low  <= #(after_edge(LaunchRow)) row_low_int;
@@ -144,8 +144,8 @@ module tobra_tag_rtl (
   always @(we_int)       we       <= #(after_edge(LaunchWe)) we_int;
   always @(ast_int)      ast      <= #(after_edge(LaunchAst)) ast_int;
 
-  always @(sequencer.sl_en_d)  sl_en_d  <= #(after_edge(NextState)) sequencer.sl_en_d;
-  always @(sequencer.strobe_d) strobe_d <= #(after_edge(NextState)) sequencer.strobe_d;
+  always @(sequencer.sl_en_next)  sl_en_next  <= #(after_edge(NextState)) sequencer.sl_en_next;
+  always @(sequencer.strobe_next) strobe_next <= #(after_edge(NextState)) sequencer.strobe_next;
 
   // CLOCK AND RESET
   // Rising edges of clock fall on odd nanoseconds and reset ends at 4 ns.
