@@ -10,8 +10,10 @@ RTL := $(wildcard rtl/*.sv)
 MODEL := model/tobra_tag_core.sv
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PROGRAM_FILE := benches/cosim/tobra_tag_program.svh
-PIN_PROGRAMS := array energy standby
-IMAGES := $(PIN_PROGRAMS:%=build/cosim/%.vvp) build/cosim/search.vvp build/cosim/model.vvp
+PIN_PROGRAMS := energy standby
+ARRAY_PARTS := $(patsubst benches/array_part%_end.inc,%,$(wildcard benches/array_part*_end.inc))
+IMAGES := $(PIN_PROGRAMS:%=build/cosim/%.vvp) $(ARRAY_PARTS:%=build/cosim/array_%.vvp) build/cosim/search.vvp \
+	build/cosim/model.vvp
 SEQUENCER := build/synth/tobra_tag_ctrl.sp
 ROUTED := build/flow/results/ihp-sg13g2/tobra_tag_ctrl/base/6_final.v
 FLOW_SOURCES := flow/run.sh flow/config.mk flow/tobra_tag_ctrl.sdc flow/tracks.tcl flow/fastroute.tcl \
@@ -71,6 +73,11 @@ build/cosim/%.vvp: benches/cosim/tobra_tag_pins.sv $(PROGRAM_FILE)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -I benches/cosim -DPROGRAM_$(shell echo $* | tr a-z A-Z) -o $@ $<
 
+# One image for each part of the array program, which the array bench runs side by side.
+build/cosim/array_%.vvp: benches/cosim/tobra_tag_pins.sv $(PROGRAM_FILE) benches/cosim/array_parts.svh
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -I benches/cosim -DPROGRAM_ARRAY -DARRAY_PART=$* -o $@ $<
+
 build/cosim/search.vvp: benches/cosim/tobra_tag_rtl.sv $(PROGRAM_FILE) $(RTL) $(LAUNCH)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -I benches/cosim -I build/sta -DPROGRAM_SEARCH -o $@ $(RTL) $<
@@ -122,8 +129,9 @@ demo: all
 sweep-boost:
 	$(PYTHON) tools/sweep_boost.py run
 
-# Eight whole-macro runs of 25 to 40 CPU-minutes each and 33 short ones, two
-# at a time, so about four hours. Outside CI, and signoff/ holds no part of it.
+# Thirteen whole-macro runs of five parts each, 30 to 50 CPU-minutes a run, and
+# 33 short ones, two ngspice runs at a time, so about five hours. Outside CI,
+# and signoff/ holds no part of it.
 crossings: all
 	$(PYTHON) tools/crossings.py run
 

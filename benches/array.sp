@@ -1,15 +1,8 @@
-Whole macro with the mapped sequencer, whole test sequence
-.param vdd=1.2
-.param range_fast=-1
-.include range.inc
-.param tstop={fast > 0.5 ? 560n : 700n}
+* Body of a part deck of the array bench
+.include $ROOT/benches/range.inc
 .csparam vdd_cs={vdd}
-
-.include ../spice/tobra_tag.sp
-.include ../build/synth/tobra_tag_ctrl.sp
-.model tobra_tag_master d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/cosim/array.vvp"]
-.include macro.inc
-.include cells_blank.inc
+.model tobra_tag_master d_cosim simulation="ivlng" delay=250p sim_args=["./array.vvp"]
+.include $ROOT/benches/macro.inc
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
 .save v(xmacro.wl_en) v(xmacro.sl_en)
@@ -25,14 +18,16 @@ Whole macro with the mapped sequencer, whole test sequence
 * XSPICE devices make ngspice cut the truncation tolerance from 7 to 1, which
 * about doubled the time steps of the mapped sequencer's cells. xtrtol puts
 * the default back. The run stops once done rises, and a program that never
-* finishes runs to tstop and counts as 256 errors.
+* finishes runs to tstop and counts as 256 errors. Every cell whose state at
+* the end is not what the next part starts from counts as one more.
 .control
 set xtrtol=7
 let done_level = 0.75 * vdd_cs
 stop when v(done) > $&done_level
 run
-.include error_count.inc
-let errors = sequence_errors
+.include $ROOT/benches/error_count.inc
+.include $ROOT/benches/array_part${PART}_end.inc
+let errors = sequence_errors + cells_wrong
 print errors
 set wr_singlescale
 set wr_vecnames

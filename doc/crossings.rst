@@ -15,13 +15,20 @@ How the runs are made
 
 ``make crossings`` builds everything and runs ``python3 tools/crossings.py run``. Every
 case is one ``signoff sim`` of one bench at one corner, with vdd and temp set by
-``--at`` and range_fast set wherever the bench has it, on one core. The driver runs two
-cases at once, longest first, writes each one's output to ``build/crossings/NAME.log``
-and prints the table. ``python3 tools/crossings.py list`` prints every command, and
-``collect`` prints the table again from the logs. A finished case is not run again
-unless ``--again`` is given. The whole-macro runs at 125 C and at 1.08 V in the low range
-outlasted the array bench's one-hour time-out when four ran beside CI, so the crossing
-configuration doubles every time-out (``patience = 2``).
+``--at`` and range_fast set wherever the bench has it. The driver writes each case's
+output to ``build/crossings/NAME.log``, longest cases first, and prints the table.
+``python3 tools/crossings.py list`` prints every command, and ``collect`` prints the
+table again from the logs. A finished case is not run again unless ``--again`` is given.
+
+Every ngspice run of the driver holds a lane, a lock file in
+``build/crossings/lanesN``, so that ``--lanes N`` (two unless given, at most four)
+bounds the runs at once. The driver holds the lane of a case that is one run. The array
+bench runs its program in five parts side by side, and each part takes a lane of its
+own (``ARRAY_LANES``), so with two lanes an array case runs two parts at a time, and
+parts of several cases share the lanes. The whole-macro runs at 125 C and at 1.08 V in
+the low range outlasted the array bench's one-hour time-out when four ran beside CI, and
+a part may now wait for a lane, so the crossing configuration doubles every time-out
+(``patience = 2``).
 
 The crossed capacitor corners are in ``crossings/tobra_tag_crossings.toml``, which
 includes the record configuration (the project configuration and the split-supply blocks bench) and adds four corners and one row:

@@ -380,3 +380,22 @@ evaluate window is three cycles and the path has more than 4 ns. Meeting 0.8 ns 
 would need a two-cycle fast window, which puts t_search near 3.8 ns against the
 specification's 3 ns (design review, finding 19), so the row stays on the pending list
 with its figure. The routed netlist runs at 0.9 V as transistors in the crossing runs.
+
+Array parts lost their last write
+---------------------------------
+
+The array program is cut into parts where the cycle balance puts the cuts, and two
+parts end on a write. The program stops the clock once no search waits for valid,
+which is as soon as the last request has been taken, so the last write of such a part
+never reached its wordline cycles. No search of the part follows that write, and the
+next part starts from .ic states that already hold it, so no MATCH bit shows the loss.
+An Icarus run of the part programs on the RTL sequencer ended the first part at 96 ns,
+before the wordline of its twelfth write. A part that ends on a write now waits for
+READY, which comes back in the write's release cycle, before it stops the clock.
+
+Every part also compares each cell's Q at its end with the words that the next part
+starts from, and counts each cell that differs as an error, since a write whose search
+falls in a later part is checked nowhere else. The first tt, 1.2 V run of the bench
+used part images built before the fix, and this check counted 8 cells in the first part
+(the 0x5555 of entry 11) and 16 in the second (entry 5 going from 0x5555 to 0xAAAA),
+while the pulse count found 11 of 12 and 9 of 10 wordline windows.

@@ -92,13 +92,25 @@ def main(arguments):
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--after", type=float, default=0.0, help="end of reset, in seconds")
+    parser.add_argument("--windows", help="WRITES,SEARCHES: exact counts of enable windows expected")
     options = parser.parse_args(arguments)
     if not options.vdd > 0:
         raise MeasureError(f"--vdd {options.vdd} is not positive")
+    expected = None
+    if options.windows is not None:
+        try:
+            expected = tuple(int(count) for count in options.windows.split(","))
+        except ValueError:
+            expected = ()
+        if len(expected) != 2 or min(expected) < 0:
+            raise MeasureError(f"--windows {options.windows} is not two counts, WRITES,SEARCHES")
 
     time, signals = read_waveform(options.file)
     stray_wl, stray_sl, writes, searches = stray_pulses(time, signals, options.vdd, options.after)
-    if not writes or not searches:
+    if expected is not None and (writes, searches) != expected:
+        raise MeasureError(f"found {writes} wordline and {searches} searchline enable windows, "
+                           f"expected {expected[0]} and {expected[1]}")
+    if expected is None and (not writes or not searches):
         raise MeasureError(f"found {writes} wordline and {searches} searchline enable windows, expected both")
     return [figure("stray_wl_pulses", stray_wl), figure("stray_sl_pulses", stray_sl),
             figure("wl_windows", writes), figure("sl_windows", searches)]

@@ -1,7 +1,11 @@
+import fcntl
 import os
+import subprocess
 import sys
 import tempfile
+import threading
 import unittest
+from unittest import mock
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -128,6 +132,72 @@ class TestClaim(Folder):
     def test_finished_case_is_not_run(self):
         self.write(self.array, ARRAY_LOG)
         self.assertEqual(crossings.simulate(self.array, self.root)[1], "finished by another driver")
+
+
+class TestLanes(Folder):
+    def hold(self, path):
+        handle = open(path, "a")
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        self.addCleanup(handle.close)
+        return handle
+
+    def free_lanes(self, folder):
+        free = []
+        for name in sorted(os.listdir(folder)):
+            with open(os.path.join(folder, name), "a") as handle:
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    free.append(name)
+                except BlockingIOError:
+                    pass
+        return free
+
+    def test_folder_holds_one_file_a_lane(self):
+        folder = crossings.lane_folder(self.root, 3)
+        self.assertEqual(sorted(os.listdir(folder)), ["lane1", "lane2", "lane3"])
+
+    def test_held_lane_is_passed_over(self):
+        folder = crossings.lane_folder(self.root, 2)
+        self.hold(os.path.join(folder, "lane1"))
+        with crossings.lane(folder) as path:
+            self.assertEqual(os.path.basename(path), "lane2")
+            self.assertEqual(self.free_lanes(folder), [])
+        self.assertEqual(self.free_lanes(folder), ["lane2"])
+
+    def test_waits_for_a_free_lane(self):
+        folder = crossings.lane_folder(self.root, 1)
+        handle = self.hold(os.path.join(folder, "lane1"))
+        timer = threading.Timer(0.2, handle.close)
+        timer.start()
+        with crossings.lane(folder, pause=0.05) as path:
+            self.assertEqual(os.path.basename(path), "lane1")
+        timer.join()
+
+    def test_no_lane_files_fails(self):
+        with self.assertRaisesRegex(crossings.CrossingError, "no lane files"):
+            with crossings.lane(self.root):
+                pass
+
+    def run_case(self, case):
+        folder = crossings.lane_folder(self.root, 2)
+        seen = {}
+
+        def fake_run(command, stdout, stderr, env):
+            seen["lanes"] = env.get("ARRAY_LANES")
+            seen["free"] = self.free_lanes(folder)
+            return subprocess.CompletedProcess(command, 0)
+
+        with mock.patch.object(crossings.subprocess, "run", fake_run):
+            crossings.simulate(case, self.root, folder)
+        return folder, seen
+
+    def test_split_bench_leaves_the_lanes_to_its_parts(self):
+        folder, seen = self.run_case(self.array)
+        self.assertEqual(seen, {"lanes": folder, "free": ["lane1", "lane2"]})
+
+    def test_single_run_holds_a_lane(self):
+        folder, seen = self.run_case(self.margins)
+        self.assertEqual(seen, {"lanes": folder, "free": ["lane2"]})
 
 
 class TestBadInput(Folder):

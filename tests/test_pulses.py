@@ -57,10 +57,12 @@ class Run:
         np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.6e")
 
 
-def measure(path, vdd=VDD, after=None):
+def measure(path, vdd=VDD, after=None, windows=None):
     command = [sys.executable, SCRIPT, path, "--vdd", str(vdd)]
     if after is not None:
         command += ["--after", str(after)]
+    if windows is not None:
+        command += ["--windows", windows]
     result = subprocess.run(command, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -151,6 +153,36 @@ class TestPulses(unittest.TestCase):
         self.run.write(self.path)
         result, _ = measure(self.path)
         self.assertNotEqual(result.returncode, 0)
+
+    def test_expected_windows(self):
+        self.run.write(self.path)
+        result, figures = measure(self.path, windows="2,2")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual((figures["wl_windows"], figures["sl_windows"]), (2, 2))
+
+    def test_part_without_searches(self):
+        # A part of the array program may hold writes alone.
+        self.run.signals["sl_en"][:] = 0
+        self.run.signals["sl5"][:] = 0
+        self.run.signals["slb11"][:] = 0
+        self.run.write(self.path)
+        result, figures = measure(self.path, windows="2,0")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual((figures["wl_windows"], figures["sl_windows"]), (2, 0))
+
+    def test_window_count_unlike_expected_fails(self):
+        # One window short and one too many, and the counts swapped.
+        self.run.write(self.path)
+        for windows in ("2,1", "3,2", "1,2"):
+            result, _ = measure(self.path, windows=windows)
+            self.assertNotEqual(result.returncode, 0, windows)
+            self.assertIn("expected", result.stderr)
+
+    def test_garbled_window_count_fails(self):
+        self.run.write(self.path)
+        for windows in ("2", "2,x", "-1,2"):
+            result, _ = measure(self.path, windows=windows)
+            self.assertNotEqual(result.returncode, 0, windows)
 
     def test_cut_off_file_fails(self):
         result, _ = measure(os.path.join(CASES, "pulses_cut_off.txt"))

@@ -1,10 +1,14 @@
 import argparse
 import concurrent.futures
+import contextlib
+import fcntl
 import fnmatch
+import glob
 import os
 import re
 import subprocess
 import sys
+import time
 
 MACRO = "crossings/tobra_tag_crossings.toml"
 CELL = "signoff/cam_cell.toml"
@@ -57,6 +61,7 @@ class Case:
 
 ARRAY_ROWS = ("function_typical", "quiet_wordlines", "quiet_searchlines")
 ARRAY_FIGURES = ("errors", "stray_wl_pulses", "stray_sl_pulses")
+SPLIT_BENCHES = ("array",)   # run their parts side by side, each in a lane of its own
 SEARCH_FIGURES = ("errors", "t_search_ns", "t_evaluate_ns", "strobe_slack_ns", "ml_low_v")
 LOW_MARGIN_ROWS = ("write_margin", "write_margin_mean", "hold_margin", "hold_margin_mean", "assist_level")
 TOP_MARGIN_ROWS = ("assist_depth", "hold_margin_top", "hold_margin_top_mean")
@@ -133,16 +138,54 @@ def claim(case, root):
     return True
 
 
-def simulate(case, root):
+# LANES
+# A lane is a lock file, and every ngspice run of the driver holds one. The
+# driver holds it for a case of one run, and the bench script of a split bench
+# takes one for each of its parts (ARRAY_LANES), so --lanes bounds the runs at
+# once even while several parts wait.
+
+def lane_folder(root, lanes):
+    folder = os.path.abspath(os.path.join(root, f"lanes{lanes}"))
+    os.makedirs(folder, exist_ok=True)
+    for number in range(1, lanes + 1):
+        open(os.path.join(folder, f"lane{number}"), "a").close()
+    return folder
+
+
+@contextlib.contextmanager
+def lane(folder, pause=5.0):
+    paths = sorted(glob.glob(os.path.join(folder, "lane*")))
+    if not paths:
+        raise CrossingError(f"no lane files in {folder}")
+    while True:
+        for path in paths:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield path
+            finally:
+                handle.close()
+            return
+        time.sleep(pause)
+
+
+def simulate(case, root, lanes=None):
     if finished(case, root):
         return case, "finished by another driver"
     if not claim(case, root):
         return case, "taken by another driver"
     command = case.command(root)
+    folder = lanes or lane_folder(root, 1)
+    environment = dict(os.environ, ARRAY_LANES=folder)
     with open(log_path(case, root), "w") as log:
         log.write("$ " + " ".join(command) + "\n")
         log.flush()
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        with contextlib.nullcontext() if case.bench in SPLIT_BENCHES else lane(folder):
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
         log.write(f"crossings: exit {result.returncode}\n")
     os.remove(claim_path(case, root))
     return case, f"exit {result.returncode}"
@@ -164,11 +207,12 @@ def run_all(chosen, root, again, lanes):
         for case in chosen:
             if os.path.exists(log_path(case, root)) and not taken(case, root):
                 os.remove(log_path(case, root))
-    # Longest first, so that the whole-macro runs share the two lanes from the start.
+    # Longest first, so that the whole-macro runs share the lanes from the start.
     waiting = [case for case in chosen if not finished(case, root)]
     order = sorted(waiting, key=lambda case: (case.bench != "array", case.bench != "search"))
+    folder = lane_folder(root, lanes)
     with concurrent.futures.ThreadPoolExecutor(max_workers=lanes) as pool:
-        for case, outcome in pool.map(lambda case: simulate(case, root), order):
+        for case, outcome in pool.map(lambda case: simulate(case, root, folder), order):
             print(f"{case.name}: {outcome}", flush=True)
 
 
@@ -266,7 +310,8 @@ def main(arguments):
     parser.add_argument("--only", default="*", help="cases whose name matches one of these patterns, with commas between them")
     parser.add_argument("--folder", default=FOLDER)
     parser.add_argument("--again", action="store_true", help="run finished cases again")
-    parser.add_argument("--lanes", type=int, choices=[1, 2], default=2, help="simulations at once, one core each")
+    parser.add_argument("--lanes", type=int, choices=[1, 2, 3, 4], default=2,
+                        help="ngspice runs at once, one core each; the parts of a split bench each take one")
     options = parser.parse_args(arguments)
     patterns = options.only.split(",")
     chosen = [case for case in cases() if any(fnmatch.fnmatch(case.name, pattern) for pattern in patterns)]

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Type out the regular netlists of the CAM and the regular parts of its full-macro benches."""
 
+import itertools
+import math
 import sys
 from pathlib import Path
 
@@ -187,27 +189,133 @@ def macro_bench(split=False):
     return lines
 
 
-# Stored words that the full-macro benches start from. The benches' master
-# preloads the same words (tobra_tag_program.svh), so the two must agree.
+# Stored words that the energy and standby benches start from. The benches'
+# master preloads the same words (tobra_tag_program.svh), so the two must agree.
 KEY = 0x0F0F
 START_WORDS = {
-    "blank": [0x0000] * ENTRIES,
     "checkerboard": [0x5555 if entry % 2 else 0xAAAA for entry in range(ENTRIES)],
     "one_bit_miss": [KEY ^ (1 << entry) for entry in range(ENTRIES)],
 }
 
 
-def cell_states(name):
+def word_states(words):
     # The full-macro decks start their transient from these states (uic) with
     # reset asserted. Their operating point needed gmin stepping, about three
     # CPU minutes, and left every latch that nothing set at its metastable point.
-    lines = [NOTE, f"* Stored words of the full array at the start: {name}"]
-    for entry, word in enumerate(START_WORDS[name]):
+    lines = []
+    for entry, word in enumerate(words):
         for bit in range(BITS):
             cell = f"xmacro.xcore.xarray.xcell_{entry}_{bit}"
             high = "{vdd}"
             q, qb = (high, "0") if word >> bit & 1 else ("0", high)
             lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+    return lines
+
+
+def cell_states(name):
+    return [NOTE, f"* Stored words of the full array at the start: {name}"] + word_states(START_WORDS[name])
+
+
+# ARRAY PROGRAM PARTS
+# The array bench runs the test sequence in parts side by side, each from the
+# words that the earlier parts wrote. The sequence is run_array of
+# tobra_tag_program.svh, which checks its replay against the words here.
+PARTS = 5
+CYCLES = {"write": (4, 4), "search": (3, 6)}   # fast and low range, as the sequencer's phases
+PART_START_NS = 7     # first request taken, after the reset
+PART_SLACK = 1.25     # on the nominal end, for tstop
+
+
+def checkerboard(entry, inverse):
+    return 0x5555 if (entry % 2) ^ inverse else 0xAAAA
+
+
+def array_sequence():
+    writes = lambda inverse: [("write", entry, checkerboard(entry, inverse)) for entry in range(ENTRIES)]
+    searches = [("search", None, 0x5555), ("search", None, 0xAAAA)]
+    sequence = writes(0) + searches + writes(1) + searches
+    sequence += [("write", 15, KEY), ("search", None, KEY)]
+    sequence += [("search", None, KEY ^ (1 << bit)) for bit in range(BITS)]
+    return sequence + [("write", 0, KEY), ("search", None, KEY)]
+
+
+def part_cycles(sequence, first, end):
+    return [sum(CYCLES[kind][lane] for kind, _, _ in sequence[first:end]) for lane in (0, 1)]
+
+
+def array_parts(sequence, parts=PARTS):
+    # Cut points that give the longest part the least share of the whole
+    # sequence's cycles, in whichever range it is longer.
+    whole = part_cycles(sequence, 0, len(sequence))
+
+    def share(bounds):
+        return max(max(cycles / total for cycles, total in zip(part_cycles(sequence, first, end), whole))
+                   for first, end in zip(bounds, bounds[1:]))
+
+    candidates = ((0, *cuts, len(sequence)) for cuts in itertools.combinations(range(1, len(sequence)), parts - 1))
+    return min(candidates, key=share)
+
+
+def start_words(sequence, first):
+    words = [0x0000] * ENTRIES
+    for kind, entry, word in sequence[:first]:
+        if kind == "write":
+            words[entry] = word
+    return words
+
+
+def part_stop_ns(cycles):
+    # A part ends a few cycles after its last request, once its last valid is seen.
+    end = PART_START_NS + 2 * (cycles + 4)
+    return 10 * math.ceil(PART_SLACK * end / 10)
+
+
+def cell_node(entry, bit):
+    return f"v(xmacro.xcore.xarray.xcell_{entry}_{bit}.q)"
+
+
+def part_include(sequence, bounds, part):
+    first, end = bounds[part - 1], bounds[part]
+    fast, low = part_cycles(sequence, first, end)
+    kinds = [kind for kind, _, _ in sequence[first:end]]
+    # The bench script reads the counts line for the pulse check.
+    lines = [NOTE, f"* Part {part} of {len(bounds) - 1} of the array program: operations {first} to {end - 1},"
+             f" {fast} cycles fast and {low} low",
+             f"* Counts: {kinds.count('write')} writes {kinds.count('search')} searches",
+             f".param tstop={{fast > 0.5 ? {part_stop_ns(fast)}n : {part_stop_ns(low)}n}}", "", "* Stored words at the start"]
+    lines += word_states(start_words(sequence, first))
+    lines += ["", "* Every cell, for the check at the end"]
+    for entry in range(ENTRIES):
+        lines += wrap(".save", [cell_node(entry, bit) for bit in range(BITS)])
+    return lines
+
+
+def part_end_check(sequence, bounds, part):
+    # A write whose search falls in a later part is checked here, since the
+    # later part starts from .ic states and not from this part's cells.
+    end = bounds[part]
+    lines = [NOTE, f"* Control lines of part {part}: cells whose state at the end differs from the words",
+             "* that the next part starts from, after error_count.inc", "let cells_wrong = 0"]
+    for entry, word in enumerate(start_words(sequence, end)):
+        for bit in range(BITS):
+            wrong = "lt" if word >> bit & 1 else "gt"
+            lines.append(f"let cells_wrong = cells_wrong + ({cell_node(entry, bit)}[last] {wrong} half)")
+    return lines
+
+
+def parts_header(sequence, bounds):
+    lines = ["// Generated by tools/make_netlists.py, do not edit.",
+             "// Parts of the array program, for tobra_tag_program.svh", "",
+             f"localparam int ArrayParts = {len(bounds) - 1};", "",
+             "function automatic int part_first(input int part);", "  case (part)"]
+    lines += [f"    {part}: return {first};" for part, first in enumerate(bounds[:-1], 1)]
+    lines += [f"    default: return {bounds[-1]};", "  endcase", "endfunction", "",
+              "function automatic logic [15:0] part_start_word(input int part, input int entry);",
+              "  case (part)"]
+    for part, first in enumerate(bounds[:-1], 1):
+        words = ", ".join(f"16'h{word:04X}" for word in reversed(start_words(sequence, first)))
+        lines += [f"    {part}: return {{{words}}} >> (16 * entry);"]
+    lines += ["    default: return 16'h0000;", "  endcase", "endfunction"]
     return lines
 
 
@@ -227,6 +335,14 @@ def main(spice, benches):
     Path(benches, "macro_split.inc").write_text("\n".join(macro_bench(True)) + "\n")
     for name in START_WORDS:
         Path(benches, f"cells_{name}.inc").write_text("\n".join(cell_states(name)) + "\n")
+    sequence = array_sequence()
+    bounds = array_parts(sequence)
+    for stale in Path(benches).glob("array_part*.inc"):
+        stale.unlink()
+    for part in range(1, len(bounds)):
+        Path(benches, f"array_part{part}.inc").write_text("\n".join(part_include(sequence, bounds, part)) + "\n")
+        Path(benches, f"array_part{part}_end.inc").write_text("\n".join(part_end_check(sequence, bounds, part)) + "\n")
+    Path(benches, "cosim", "array_parts.svh").write_text("\n".join(parts_header(sequence, bounds)) + "\n")
 
 
 if __name__ == "__main__":

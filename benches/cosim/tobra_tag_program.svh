@@ -23,6 +23,22 @@
   localparam program_t Program = ProgramNone;
 `endif
 
+  // ARRAY PARTS
+  // The array bench runs the sequence in parts side by side, each image built
+  // with ARRAY_PART set. A part replays the writes of the earlier parts on
+  // the model alone, checks that it holds the words that its deck starts the
+  // cells from (benches/array_part*.inc), and leaves the later operations out.
+`ifdef ARRAY_PART
+  `include "array_parts.svh"
+  localparam int FirstOperation = part_first(`ARRAY_PART);
+  localparam int EndOperation   = part_first(`ARRAY_PART + 1);
+`else
+  localparam int FirstOperation = 0;
+  localparam int EndOperation   = 1 << 30;
+`endif
+
+  int operation;   // index in the whole sequence
+
   // ARRAY MODEL
   logic [15:0] stored [16];
 
@@ -152,8 +168,37 @@
     end
   endtask
 
+  // The words that the model holds where the part starts must be those of
+  // its deck's .ic states, else every search of the part is void.
+  task automatic check_start();
+`ifdef ARRAY_PART
+    for (int e = 0; e < 16; e++)
+      if (stored[e] !== part_start_word(`ARRAY_PART, e)) add_errors(255);
+`endif
+  endtask
+
+  // The program stops the clock once nothing waits for valid, which would cut
+  // a write taken last before its wordline. A part that ends on a write waits
+  // for ready, which comes back in the write's release cycle.
+  task automatic finish_write();
+    int n;
+    n = 0;
+    do begin
+      @(posedge clock);
+      n++;
+    end while (ready_seen !== 1'b1 && n < MaxWait);
+    if (ready_seen !== 1'b1) add_errors(1);
+  endtask
+
   task automatic write_entry(input int entry, input logic [15:0] word);
-    issue(1'b1, entry, word, 2'd0);
+    if (operation == FirstOperation) check_start();
+    if (operation < FirstOperation) begin
+      stored[entry] = word;
+    end else if (operation < EndOperation) begin
+      issue(1'b1, entry, word, 2'd0);
+      if (operation == EndOperation - 1) finish_write();
+    end
+    operation++;
   endtask
 
   task automatic search_as(input logic [15:0] search_key, input logic [1:0] code);
@@ -169,9 +214,13 @@
   // so the other programs run their searches back to back unmarked.
   task automatic search(input logic [15:0] search_key);
     logic [1:0] code;
-    code = (Program == ProgramSearch) ? search_code(search_key) : 2'd0;
-    if (code != 2'd0) drain();
-    search_as(search_key, code);
+    if (operation == FirstOperation) check_start();
+    if (operation >= FirstOperation && operation < EndOperation) begin
+      code = (Program == ProgramSearch) ? search_code(search_key) : 2'd0;
+      if (code != 2'd0) drain();
+      search_as(search_key, code);
+    end
+    operation++;
   endtask
 
   // PROGRAMS
@@ -220,6 +269,7 @@
     step       = 2'd0;
     done       = 1'b0;
     errors     = '0;
+    operation  = 0;
     for (int e = 0; e < 16; e++) stored[e] = start_word(e);
 
     @(posedge rst_n);
@@ -231,6 +281,9 @@
       ProgramStandby:              run_standby();
       default:                     add_errors(255);
     endcase
+`ifdef ARRAY_PART
+    if (operation != part_first(ArrayParts + 1)) add_errors(255);
+`endif
 
     // Every program ends with the clock stopped low, so that a deck can
     // take the macro's idle current once done has risen.
