@@ -134,6 +134,20 @@ class TestClaim(Folder):
         self.assertEqual(crossings.simulate(self.array, self.root)[1], "finished by another driver")
 
 
+class TestCases(unittest.TestCase):
+    def test_whole_macro_at_every_corner_below_the_fast_range(self):
+        chosen = [case for case in crossings.cases() if case.bench == "array" and case.vdd == 0.99]
+        self.assertEqual(sorted(case.corner for case in chosen), sorted(crossings.CORNERS))
+        for case in chosen:
+            self.assertEqual((case.temp, case.range_fast), (27, 0))
+            self.assertIn("range_fast=0", case.command("build/crossings"))
+            self.assertEqual(case.rows, crossings.ARRAY_ROWS)
+
+    def test_names_are_unique(self):
+        names = [case.name for case in crossings.cases()]
+        self.assertEqual(len(names), len(set(names)))
+
+
 class TestLanes(Folder):
     def hold(self, path):
         handle = open(path, "a")

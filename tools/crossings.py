@@ -61,6 +61,7 @@ class Case:
 
 ARRAY_ROWS = ("function_typical", "quiet_wordlines", "quiet_searchlines")
 ARRAY_FIGURES = ("errors", "stray_wl_pulses", "stray_sl_pulses")
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SPLIT_BENCHES = ("array",)   # run their parts side by side, each in a lane of its own
 SEARCH_FIGURES = ("errors", "t_search_ns", "t_evaluate_ns", "strobe_slack_ns", "ml_low_v")
 LOW_MARGIN_ROWS = ("write_margin", "write_margin_mean", "hold_margin", "hold_margin_mean", "assist_level")
@@ -79,6 +80,11 @@ def cases():
                                     ("ff_hot", 0.9, 0)):
         temp = -40 if corner.endswith("cold") else 125
         found.append(Case(MACRO, "array", corner, vdd, temp, range_fast, rows=ARRAY_ROWS, figures=ARRAY_FIGURES))
+
+    # Whole macro just below the fast range, where the floating stack nodes
+    # once stopped the run at sf, 27 C
+    for corner in CORNERS:
+        found.append(Case(MACRO, "array", corner, 0.99, 27, 0, rows=ARRAY_ROWS, figures=ARRAY_FIGURES))
 
     # Critical path
     search_rows = {0: ("function", "search_time_low", "strobe_slack"), 1: ("function", "search_time_fast", "strobe_slack")}
