@@ -129,8 +129,10 @@ echo "model_errors = $model_errors"
 # block run at this corner.
 setup_ns=$(awk '$1 == "t_match_setup_ns" {print $2}' "$run/core_parameters.txt")
 [ -n "$setup_ns" ] || { echo "search: no capture setup in $run/core_parameters.txt" >&2; exit 1; }
-python3 measure/search.py "$run/search_wave.txt" --clock "$run/search_clock.txt" --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns"
+python3 measure/search.py "$run/search_wave.txt" --clock "$run/search_clock.txt" --log "$run/search_log.txt" \
+    --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns"
 python3 measure/model.py compare --vdd "$SIGNOFF_VDD" --setup-ns "$setup_ns" \
-    --events "$run/model/model_events.txt" --model-vectors "$run/model/match_vectors.txt" \
-    --wave "$run/search_wave.txt" --clock "$run/search_clock.txt" --vectors "$run/match_vectors.txt"
+    --events "$run/model/model_events.txt" --model-log "$run/model/search_log.txt" \
+    --model-vectors "$run/model/match_vectors.txt" --wave "$run/search_wave.txt" \
+    --clock "$run/search_clock.txt" --log "$run/search_log.txt" --vectors "$run/match_vectors.txt"
 cat "$run/timing_figures.txt"

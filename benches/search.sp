@@ -17,7 +17,7 @@ xcore row_low0 row_low1 row_low2 row_low3 row_high0 row_high1 row_high2 row_high
 + vdd 0 cam_critical
 
 .save v(vdd) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
-.save v(step0) v(step1) v(valid) v(match15) v(match_gate) v(xcore.ml15)
+.save v(valid) v(match15) v(match_gate) v(xcore.ml15)
 .save v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7) v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15)
 .save v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7) v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15)
 .save v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7) v(miss8) v(miss9) v(miss10) v(miss11) v(miss12) v(miss13) v(miss14) v(miss15)
@@ -40,7 +40,7 @@ let errors = sequence_errors
 print errors
 set wr_singlescale
 set wr_vecnames
-wrdata search_wave.txt v(step0) v(step1) v(valid) v(match15) v(match_gate) v(xcore.ml15) v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7) v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15) v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7) v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15) v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7) v(miss8) v(miss9) v(miss10) v(miss11) v(miss12) v(miss13) v(miss14) v(miss15)
+wrdata search_wave.txt v(valid) v(match15) v(match_gate) v(xcore.ml15) v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7) v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15) v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7) v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15) v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7) v(miss8) v(miss9) v(miss10) v(miss11) v(miss12) v(miss13) v(miss14) v(miss15)
 eprint dig_clk > search_clock.txt
 rusage all
 .endc

@@ -374,15 +374,16 @@ def event_waveform(events, vdd, names):
     return np.array(times), {name: table[:, position] for position, name in enumerate(names)}, np.array(clock)
 
 
-def model_times(events, vdd, setup):
+def model_times(events, log, vdd, setup):
     time, signals, clock = event_waveform(events, vdd, search.required_columns())
-    search_time, evaluate_time, _, _ = search.measure(time, signals, clock, vdd, setup)
+    search_time, evaluate_time, _, _ = search.measure(time, signals, clock, search.read_log(log), vdd, setup)
     return search_time, evaluate_time
 
 
-def transistor_times(wave, clock, vdd, setup):
+def transistor_times(wave, clock, log, vdd, setup):
     time, signals = search.read_waveform(wave)
-    search_time, evaluate_time, _, _ = search.measure(time, signals, search.read_clock(clock), vdd, setup)
+    search_time, evaluate_time, _, _ = search.measure(time, signals, search.read_clock(clock),
+                                                      search.read_log(log), vdd, setup)
     return search_time, evaluate_time
 
 
@@ -455,8 +456,10 @@ def timing_command(options):
 
 def compare_command(options):
     setup = options.setup_ns * NANOSECOND
-    model_search, model_evaluate = model_times(read_events(options.events, options.vdd), options.vdd, setup)
-    transistor_search, transistor_evaluate = transistor_times(options.wave, options.clock, options.vdd, setup)
+    model_search, model_evaluate = model_times(read_events(options.events, options.vdd), options.model_log,
+                                               options.vdd, setup)
+    transistor_search, transistor_evaluate = transistor_times(options.wave, options.clock, options.log,
+                                                              options.vdd, setup)
     error = max(error_pct(model_search, transistor_search), error_pct(model_evaluate, transistor_evaluate))
     vectors = mismatches(read_vectors(options.model_vectors), read_vectors(options.vectors))
     return [figure("t_search_model_ns", model_search / NANOSECOND),
@@ -491,9 +494,11 @@ def main(arguments):
     compare.add_argument("--vdd", type=float, required=True)
     compare.add_argument("--setup-ns", type=float, required=True)
     compare.add_argument("--events", required=True, help="event log of the model run")
+    compare.add_argument("--model-log", required=True, help="search log of the model run")
     compare.add_argument("--model-vectors", required=True)
     compare.add_argument("--wave", required=True, help="waveform table of the transistor run")
     compare.add_argument("--clock", required=True, help="eprint table of the transistor run's clock")
+    compare.add_argument("--log", required=True, help="search log of the transistor run")
     compare.add_argument("--vectors", required=True, help="MATCH vectors of the transistor run")
     options = parser.parse_args(arguments)
     if not options.vdd > 0:

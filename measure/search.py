@@ -22,7 +22,7 @@ def column_key(name):
 def required_columns():
     lines = [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(BITS)]
     misses = [f"miss{entry}" for entry in range(ENTRIES)]
-    return ["step0", "step1", "valid", "match15", "match_gate", "ml15"] + lines + misses
+    return ["valid", "match15", "match_gate", "ml15"] + lines + misses
 
 
 def read_waveform(path):
@@ -94,110 +94,115 @@ def read_clock(path):
                      if state == "1" and before == "0"])
 
 
-def code_windows(time, signals, half):
-    edges = np.concatenate([crossings(time, signals[name], half) for name in ("step0", "step1")])
-    bounds = np.unique(np.concatenate([[time[0]], edges, [time[-1]]]))
-    windows = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        middle = (start + stop) / 2
-        code = sum(weight * int(np.interp(middle, time, signals[name]) >= half)
-                   for weight, name in ((1, "step0"), (2, "step1")))
-        windows.append((code, start, stop))
-    return windows
+# SEARCH LOG
+# The master logs every search that the macro takes: the clock edge that
+# takes it in ns, its code and the bit that it misses in entry 15.
 
-
-def split_searches(windows, valid_rises, guard):
-    # Back-to-back searches of one code leave the code unbroken, so such a run
-    # is cut a little after each VALID rise but its last.
+def read_log(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text table")
     searches = []
-    for code, start, stop in windows:
-        inside = between(valid_rises, start, stop) if code in (FULL_MATCH, ONE_BIT_MISS) else []
-        bounds = [start] + [rise + guard for rise in inside[:-1]] + [stop]
-        searches += [(code, low, high) for low, high in zip(bounds[:-1], bounds[1:])]
+    for number, line in enumerate(lines, 1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if (len(tokens) != 3 or not is_number(tokens[0]) or tokens[1] not in ("0", "1", "2")
+                or not tokens[2].lstrip("-").isdigit()):
+            raise MeasureError(f"{path} line {number}: {line!r} is not a time, a code and a bit")
+        take, code, bit = float(tokens[0]) * NANOSECOND, int(tokens[1]), int(tokens[2])
+        if (code == ONE_BIT_MISS) != (0 <= bit < BITS) or (code != ONE_BIT_MISS and bit != -1):
+            raise MeasureError(f"{path} line {number}: bit {bit} does not suit code {code}")
+        if searches and take <= searches[-1][0]:
+            raise MeasureError(f"{path} line {number}: time runs backwards")
+        searches.append((take, code, bit))
+    if not searches:
+        raise MeasureError(f"{path} holds no search")
     return searches
 
 
 # MEASUREMENT
+# Searches follow back to back, so each is measured from the edge that takes
+# it to half a cycle past its VALID. The searchline edge and the strobe are
+# looked for from a cycle after the take, past any pulse of the previous
+# search's searchlines and the previous strobe.
 
 def describe(start):
-    return f"window at {start / NANOSECOND:.4g} ns"
+    return f"search taken at {start / NANOSECOND:.4g} ns"
 
 
-def measure(time, signals, clock_rises, vdd, setup):
+def measure(time, signals, clock_rises, searches, vdd, setup):
     half = vdd / 2
     valid_rises = crossings(time, signals["valid"], half, "rise")
     match_crossings = crossings(time, signals["match15"], half)
+    gate_falls = crossings(time, signals["match_gate"], half, "fall")
     line_rises = [np.sort(np.concatenate([crossings(time, signals[f"{kind}{bit}"], half, "rise")
                                           for kind in ("sl", "slb")])) for bit in range(BITS)]
     miss_crossings = [crossings(time, signals[f"miss{entry}"], half) for entry in range(ENTRIES)]
     critical_rises = crossings(time, signals[f"miss{ENTRIES - 1}"], half, "rise")
-    gate_falls = crossings(time, signals["match_gate"], half, "fall")
 
     if len(clock_rises) < 2:
         raise MeasureError(f"found fewer than two {CLOCK_NODE} rises")
     period = np.median(np.diff(clock_rises))
-    windows = split_searches(code_windows(time, signals, half), valid_rises, period / 4)
-    count = sum(code == ONE_BIT_MISS for code, _, _ in windows)
-    if count != BITS:
-        raise MeasureError(f"found {count} one-bit-miss windows, expected {BITS}")
-    if not any(code == FULL_MATCH for code, _, _ in windows):
-        raise MeasureError("found no full-match window")
+    measured = [search for search in searches if search[1] in (FULL_MATCH, ONE_BIT_MISS)]
+    missed = {bit for _, code, bit in measured if code == ONE_BIT_MISS}
+    if missed != set(range(BITS)):
+        raise MeasureError(f"the log misses one-bit misses of bits {sorted(set(range(BITS)) - missed)}")
+    if not any(code == FULL_MATCH for _, code, _ in measured):
+        raise MeasureError("the log holds no full match")
 
-    # Strobe edges
-    # The MATCH latches close on the clock edge that launches VALID, and
-    # either may cross first, so the strobe is the last closing of their
-    # gate up to a quarter period after VALID.
-    searches = []
-    for code, start, stop in windows:
-        if code not in (FULL_MATCH, ONE_BIT_MISS):
-            continue
-        valid = between(valid_rises, start, stop)
+    delays, evaluations, slacks, lows = [], [], [], []
+    for take, code, bit in measured:
+        valid = between(valid_rises, take + period, time[-1] + 1)
         if not valid.size:
-            raise MeasureError(f"no VALID rise in the {describe(start)}")
-        closing = between(gate_falls, start, valid[0] + period / 4)
+            raise MeasureError(f"no VALID rise for the {describe(take)}")
+        valid = valid[0]
+        stop = valid + period / 2
+        if stop > time[-1]:
+            raise MeasureError(f"the waveform ends before the {describe(take)} is done")
+
+        # Strobe edge
+        # The MATCH latches close on the clock edge that launches VALID, and
+        # either may cross first.
+        closing = between(gate_falls, take + period, valid + period / 4)
         if not closing.size:
-            raise MeasureError(f"no closing of the MATCH latches before VALID in the {describe(start)}")
-        searches.append((code, start, stop, valid[0], closing[-1]))
+            raise MeasureError(f"no closing of the MATCH latches for the {describe(take)}")
+        strobe = closing[-1]
 
-    # Search time and evaluate time
-    delays = []
-    evaluations = []
-    misses = [search for search in searches if search[0] == ONE_BIT_MISS]
-    for bit, (_, start, stop, valid, _) in enumerate(misses):
-        line = between(line_rises[bit], start, stop)
-        if not line.size:
-            raise MeasureError(f"no rise of sl{bit} or slb{bit} in the {describe(start)}")
-        match = between(match_crossings, start, stop)
-        ready = max(valid, match[-1]) if match.size else valid
-        delays.append(ready - line[0])
-        sense = between(critical_rises, line[0], stop)
-        if not sense.size:
-            raise MeasureError(f"no rise of miss{ENTRIES - 1} after the searchline edge in the {describe(start)}")
-        evaluations.append(sense[0] - line[0])
+        # Search time and evaluate time
+        if code == ONE_BIT_MISS:
+            line = between(line_rises[bit], take + period, valid)
+            if not line.size:
+                raise MeasureError(f"no rise of sl{bit} or slb{bit} for the {describe(take)}")
+            match = between(match_crossings, line[0], stop)
+            delays.append((max(valid, match[-1]) if match.size else valid) - line[0])
+            sense = between(critical_rises, line[0], stop)
+            if not sense.size:
+                raise MeasureError(f"no rise of miss{ENTRIES - 1} after the searchline edge for the {describe(take)}")
+            evaluations.append(sense[0] - line[0])
 
-    # Strobe slack
-    # Taken at the sense outputs, which are the MATCH latches' data pins,
-    # against the closing of the latches' gate.
-    slacks = []
-    for _, start, _, _, strobe in searches:
+        # Matchline low
+        else:
+            edges = np.concatenate([between(rises, take + period, valid) for rises in line_rises])
+            if not edges.size:
+                raise MeasureError(f"no searchline rise for the full-match {describe(take)}")
+            if strobe <= edges.min():
+                raise MeasureError(f"strobe edge precedes the searchline edge for the full-match {describe(take)}")
+            lows.append(minimum_between(time, signals["ml15"], edges.min(), strobe))
+
+        # Strobe slack
+        # Taken at the sense outputs, which are the MATCH latches' data pins,
+        # against the closing of the latches' gate.
         for entry in range(ENTRIES):
-            settle = between(miss_crossings[entry], start, strobe)
+            settle = between(miss_crossings[entry], take, strobe)
             if settle.size:
                 slacks.append(strobe - settle[-1] - setup)
     if not slacks:
         raise MeasureError("no miss crossing before any strobe edge")
-
-    # Matchline low
-    lows = []
-    for code, start, stop, _, strobe in searches:
-        if code != FULL_MATCH:
-            continue
-        edges = np.concatenate([between(rises, start, stop) for rises in line_rises])
-        if not edges.size:
-            raise MeasureError(f"no searchline rise in the full-match {describe(start)}")
-        if strobe <= edges.min():
-            raise MeasureError(f"strobe edge precedes the searchline edge in the full-match {describe(start)}")
-        lows.append(minimum_between(time, signals["ml15"], edges.min(), strobe))
 
     return max(delays), max(evaluations), min(slacks), min(lows)
 
@@ -206,6 +211,7 @@ def main(arguments):
     parser = Parser(prog="search.py")
     parser.add_argument("file")
     parser.add_argument("--clock", required=True)
+    parser.add_argument("--log", required=True, help="the master's log of the searches taken")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--setup-ns", type=float, required=True)
     options = parser.parse_args(arguments)
@@ -214,8 +220,8 @@ def main(arguments):
 
     time, signals = read_waveform(options.file)
     clock_rises = read_clock(options.clock)
-    search_time, evaluate_time, slack, low = measure(time, signals, clock_rises, options.vdd,
-                                                     options.setup_ns * NANOSECOND)
+    search_time, evaluate_time, slack, low = measure(time, signals, clock_rises, read_log(options.log),
+                                                     options.vdd, options.setup_ns * NANOSECOND)
     return [figure("t_search_ns", search_time / NANOSECOND),
             figure("t_evaluate_ns", evaluate_time / NANOSECOND),
             figure("strobe_slack_ns", slack / NANOSECOND),

@@ -113,6 +113,87 @@ class Delays(unittest.TestCase):
             model.delay(time, start, stop, VDD / 2, "rise", "rise", "x")
 
 
+def timing_table(folder, captured=9, delays=None, swapped=False):
+    # Edges of the timing deck at known times. The clock source crosses at
+    # odd and even nanoseconds and CLK follows 0.1 ns later. Each miss of the
+    # second window rises at its offset from the closing edge, and the first
+    # `captured` of them pull their MATCH low.
+    delays = {"sl_en": 0.5, "valid": 0.25, "open": 0.3, "close": 0.2, "gate_match": 0.35,
+              "miss_match": 0.3, **(delays or {})}
+    leaf = 0.1
+    edges = {name: [] for name in model.timing_columns()}
+    for cycle in range(7):
+        edges["v(clk_leaf)"] += [(1.0 + 2 * cycle, VDD), (2.0 + 2 * cycle, 0.0)]
+        edges["v(clk)"] += [(1.0 + 2 * cycle + leaf, VDD), (2.0 + 2 * cycle + leaf, 0.0)]
+    edges["v(sl_en)"] = [(3.0 + leaf + delays["sl_en"], VDD), (5.4, 0.0)]
+    edges["v(valid)"] = [(7.0 + leaf + delays["valid"], VDD), (9.35, 0.0), (11.35, VDD)]
+    edges["v(match_gate)"] = [(6.0 + leaf + delays["open"], VDD), (7.0 + leaf + delays["close"], 0.0),
+                              (10.4, VDD), (11.0 + leaf + delays["close"], 0.0)]
+    edges["v(miss14)"] = [(4.1, VDD), (8.1, 0.0)]
+    edges["v(miss15)"] = [(6.7, VDD), (8.1, 0.0)]
+    edges["v(match14)"] = [(6.0 + leaf + delays["open"] + delays["gate_match"], 0.0), (10.7, VDD)]
+    edges["v(match15)"] = [(6.7 + delays["miss_match"], 0.0), (10.7, VDD)]
+    for entry in range(16):
+        offset = 11.0 - 0.6 + 0.1 * entry + 0.08
+        edges[f"v(miss{entry})"].append((offset, VDD))
+        if (entry < captured) != swapped:
+            edges[f"v(match{entry})"].append((offset + 0.3, 0.0))
+    time = np.linspace(0, 13e-9, 26001)
+    columns = {"time": time}
+    for name, points in edges.items():
+        start = VDD if name.startswith("v(match") and name != "v(match_gate)" else 0.0
+        values = np.full_like(time, start)
+        for moment, level in sorted(points):
+            values = np.where(time >= moment * 1e-9, level, values)
+        columns[name] = values
+    return write_table(folder, "timing.txt", columns)
+
+
+class TimingPath(unittest.TestCase):
+    def test_known_delays(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = model.timing_parameters(timing_table(folder), VDD)
+        expected = {"t_clock_leaf_ns": 0.1, "t_clock_sl_en_ns": 0.5, "t_clock_valid_ns": 0.25,
+                    "t_clock_gate_open_ns": 0.3, "t_clock_gate_close_ns": 0.2, "t_gate_match_ns": 0.35,
+                    "t_miss_match_ns": 0.3}
+        for name, value in expected.items():
+            self.assertAlmostEqual(values[name], value, delta=1e-3, msg=name)
+
+    def test_open_and_close_not_swapped(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = model.timing_parameters(timing_table(folder, delays={"open": 0.45, "close": 0.15}), VDD)
+        self.assertAlmostEqual(values["t_clock_gate_open_ns"], 0.45, delta=1e-3)
+        self.assertAlmostEqual(values["t_clock_gate_close_ns"], 0.15, delta=1e-3)
+
+    def test_capture_boundary(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gate_fall, last, first, start, stop = model.capture_boundary(timing_table(folder, captured=9), VDD,
+                                                                         -0.6e-9, 0.1e-9)
+        self.assertAlmostEqual(gate_fall, 11.3e-9, delta=1e-12)
+        self.assertAlmostEqual(last, (11.0 - 0.6 + 0.8 + 0.08) * 1e-9, delta=1e-12)
+        self.assertAlmostEqual(first, (11.0 - 0.6 + 0.9 + 0.08) * 1e-9, delta=1e-12)
+        self.assertAlmostEqual(start, 0.2e-9, delta=1e-15)
+        self.assertAlmostEqual(stop, 0.3e-9, delta=1e-15)
+
+    def test_boundary_outside_the_offsets_fails(self):
+        for captured in (0, 16):
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(MeasureError):
+                    model.capture_boundary(timing_table(folder, captured=captured), VDD, -0.6e-9, 0.1e-9)
+
+    def test_late_miss_captured_fails(self):
+        # Captures must come first in time; the reverse order is refused.
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                model.capture_boundary(timing_table(folder, captured=9, swapped=True), VDD, -0.6e-9, 0.1e-9)
+
+    def test_missing_edge_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = timing_table(folder, delays={"valid": 2.5})
+            with self.assertRaises(MeasureError):
+                model.timing_parameters(path, VDD)
+
+
 class Comparison(unittest.TestCase):
     def test_error_in_both_orders(self):
         self.assertAlmostEqual(model.error_pct(1.1, 1.0), 10.0)
@@ -156,9 +237,11 @@ class Files(unittest.TestCase):
     def test_short_vector_fails(self):
         self.refuses(model.read_vectors, "match_vectors.txt", "0101\n")
 
-    def test_missing_run_folder_fails(self):
+    def test_missing_run_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:
-            result = self.run_script("compare", os.path.join(folder, "none"), "--vdd", "1.2", "--setup-ns", "0")
+            names = ("--events", "--model-vectors", "--wave", "--clock", "--vectors")
+            paths = [item for name in names for item in (name, os.path.join(folder, "none", name[2:]))]
+            result = self.run_script("compare", "--vdd", "1.2", "--setup-ns", "0", *paths)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("error_pct", result.stdout)
 

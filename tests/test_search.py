@@ -12,12 +12,14 @@ SCRIPT = os.path.join(ROOT, "measure", "search.py")
 VDD = 1.08
 SETUP_NS = 0.1
 RAMP = 0.04  # ns, edges centred on their nominal time
-WINDOW = 3.0  # ns of a search, followed by one idle ns
+SPACING = 4.0  # ns from one search to the next
+TAKE = -1.0  # ns from a window's start to the clock edge that takes its search
 LINE_EDGE = 0.4  # ns into a window
-VALID_EDGE = 1.7  # ns into a window, launched by the clock rise at 1.5 ns
-STROBE_EDGE = 1.5
+VALID_EDGE = 2.4  # ns into a window, launched by the clock rise at 2.3 ns
+STROBE_EDGE = 2.3
 ML_DIP = 0.12  # V below VDD in the full-match window
 EVALUATE = 0.65  # ns from the searchline rise to the miss15 rise, as the other entries settle
+MATCH_DELAY = 2.2  # ns from the searchline rise to the match15 fall, later than VALID
 CLOCK_STOP = 100  # ns of clock events, past the end of every synthetic waveform
 
 
@@ -47,33 +49,32 @@ class Bench:
 
 
 def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, full_matches=(0,), misses=16,
-          unbroken=False, strobe_edges=None):
+          strobe_edges=None, bits=None):
     # Delays run from the searchline rise to the match15 fall of each miss,
     # evaluations from the searchline rise to the miss15 rise, and late_settle
-    # adds a miss glitch given as (search, entry, time in window). With
-    # unbroken, back-to-back searches of one code hold the code between them.
-    delays = delays or [1.0] * misses
+    # adds a miss glitch given as (search, entry, time in window). Returns the
+    # waveforms and the search log.
+    delays = delays or [MATCH_DELAY] * misses
     evaluations = evaluations or [EVALUATE] * misses
     valid_edges = valid_edges or [VALID_EDGE] * misses
     strobe_edges = strobe_edges or {}
+    bits = bits if bits is not None else list(range(misses))
     bench = Bench()
-    for name in ["step0", "step1", "ml15", "match_gate"] + [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(16)]:
+    for name in ["ml15", "match_gate"] + [f"{kind}{bit}" for kind in ("sl", "slb") for bit in range(16)]:
         bench.signal(name, 0.0)
     for name in ["valid", "match15"] + [f"miss{entry}" for entry in range(16)]:
         bench.signal(name, VDD if name in ("valid", "match15") else 0.0)
     bench.start["ml15"] = VDD
 
     codes = [1 if index in full_matches else 2 for index in range(len(full_matches) + misses)]
-    stop = 2.0 + 4.0 * len(codes)
+    stop = 2.0 + SPACING * len(codes)
 
-    bit = 0
+    log = []
+    miss = 0
     for index, code in enumerate(codes):
-        start = 1.0 + 4.0 * index
-        step = "step0" if code == 1 else "step1"
-        if not (unbroken and index > 0 and codes[index - 1] == code):
-            bench.edge(step, start, VDD)
-        if not (unbroken and index + 1 < len(codes) and codes[index + 1] == code):
-            bench.edge(step, start + WINDOW, 0.0)
+        start = 2.0 + SPACING * index
+        bit = bits[miss] if code == 2 else -1
+        log.append(f"{start + TAKE:.4f} {code} {bit}")
         bench.edge("valid", start + 0.2, 0.0)
 
         # MATCH latches open for the half cycle before the strobe edge
@@ -81,12 +82,12 @@ def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, ful
         bench.edge("match_gate", start + strobe - 0.5, VDD)
         bench.edge("match_gate", start + strobe, 0.0)
 
-        # Searchlines, with a falling edge ahead of each rising one
+        # Searchlines, with a pulse of the previous search just after the take
         lines = range(16) if code == 1 else [bit]
         for line in lines:
             falling, rising = (f"sl{line}", f"slb{line}") if line % 2 else (f"slb{line}", f"sl{line}")
-            bench.edge(falling, start - (2.5 if unbroken else 0.5), VDD)
-            bench.edge(falling, start + 0.1, 0.0)
+            bench.edge(falling, start + TAKE + 0.1, VDD)
+            bench.edge(falling, start + TAKE + 0.3, 0.0)
             bench.edge(rising, start + LINE_EDGE + 0.01 * (line - lines[0]), VDD)
             bench.edge(rising, start + 2.8, 0.0)
 
@@ -94,7 +95,7 @@ def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, ful
         for entry in range(16):
             settle = 0.6 + 0.03 * entry
             if entry == 15 and code == 2:
-                settle = LINE_EDGE + evaluations[bit]
+                settle = LINE_EDGE + evaluations[miss]
             bench.edge(f"miss{entry}", start + settle, VDD)
             bench.edge(f"miss{entry}", start + 2.7, 0.0)
         if late_settle and late_settle[0] == index:
@@ -108,19 +109,19 @@ def build(delays=None, evaluations=None, valid_edges=None, late_settle=None, ful
             bench.edge("ml15", start + 0.3, VDD)
             bench.edge("ml15", start + 0.9, VDD - ML_DIP)
             bench.edge("ml15", start + 1.2, VDD)
-            bench.edge("ml15", start + 2.0, 0.0)
+            bench.edge("ml15", start + 2.5, 0.0)
             bench.edge("ml15", start + 3.5, VDD)
         else:
-            bench.edge("valid", start + valid_edges[bit], VDD)
+            bench.edge("valid", start + valid_edges[miss], VDD)
             bench.edge("match15", start + 0.5, 0.0)
             bench.edge("match15", start + 0.6, VDD)
-            bench.edge("match15", start + LINE_EDGE + delays[bit], 0.0)
+            bench.edge("match15", start + LINE_EDGE + delays[miss], 0.0)
             bench.edge("match15", start + 3.5, VDD)
-            bit += 1
+            miss += 1
 
     traces = bench.traces(stop)
     grid = np.unique(np.concatenate([trace[:, 0] for trace in traces.values()]))
-    return grid * 1e-9, {name: np.interp(grid, trace[:, 0], trace[:, 1]) for name, trace in traces.items()}
+    return grid * 1e-9, {name: np.interp(grid, trace[:, 0], trace[:, 1]) for name, trace in traces.items()}, log
 
 
 def write_waveform(path, time, signals, style="{}", drop=()):
@@ -141,8 +142,9 @@ def clock_table(stop=CLOCK_STOP, node="dig_clk"):
     return "\n".join(head + rows + tail) + "\n"
 
 
-def run_search(path, clock):
-    command = [sys.executable, SCRIPT, path, "--clock", clock, "--vdd", str(VDD), "--setup-ns", str(SETUP_NS)]
+def run_search(path, clock, log):
+    command = [sys.executable, SCRIPT, path, "--clock", clock, "--log", log, "--vdd", str(VDD),
+               "--setup-ns", str(SETUP_NS)]
     result = subprocess.run(command, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -156,6 +158,7 @@ class SearchCase(unittest.TestCase):
         self.scratch = tempfile.TemporaryDirectory()
         self.path = os.path.join(self.scratch.name, "search.txt")
         self.clock = os.path.join(self.scratch.name, "clock.txt")
+        self.log = os.path.join(self.scratch.name, "search_log.txt")
         self.write_clock(clock_table())
 
     def tearDown(self):
@@ -165,15 +168,24 @@ class SearchCase(unittest.TestCase):
         with open(self.clock, "w") as handle:
             handle.write(text)
 
+    def write_log(self, lines):
+        with open(self.log, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def write(self, style="v(xcore.{})", drop=(), **options):
+        time, signals, log = build(**options)
+        write_waveform(self.path, time, signals, style, drop)
+        self.write_log(log)
+        return time, signals, log
+
     def measure(self, style="v(xcore.{})", **options):
-        time, signals = build(**options)
-        write_waveform(self.path, time, signals, style)
-        result, figures = run_search(self.path, self.clock)
+        self.write(style, **options)
+        result, figures = run_search(self.path, self.clock, self.log)
         self.assertEqual(result.returncode, 0, result.stderr)
         return figures
 
     def assertFails(self):
-        result, _ = run_search(self.path, self.clock)
+        result, _ = run_search(self.path, self.clock, self.log)
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
         self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
@@ -182,19 +194,22 @@ class SearchCase(unittest.TestCase):
 
 # FIGURES
 
+SETTLED = 0.6 + 0.03 * 15  # ns into a window, the latest sense output of the full entries
+
+
 class TestFigures(SearchCase):
     def test_known_delay(self):
-        figures = self.measure(delays=[1.6] * 16)
-        self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
+        figures = self.measure()
+        self.assertAlmostEqual(figures["t_search_ns"], MATCH_DELAY, delta=1e-4)
         self.assertAlmostEqual(figures["t_evaluate_ns"], EVALUATE, delta=1e-4)
-        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 0.6 - 0.03 * 15 - SETUP_NS, delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - SETTLED - SETUP_NS, delta=1e-4)
         self.assertAlmostEqual(figures["ml_low_v"], VDD - ML_DIP, delta=1e-5)
 
     def test_known_evaluate(self):
-        figures = self.measure(evaluations=[0.9] * 16)
-        self.assertAlmostEqual(figures["t_evaluate_ns"], 0.9, delta=1e-4)
+        figures = self.measure(evaluations=[1.3] * 16, delays=[1.0] * 16)
+        self.assertAlmostEqual(figures["t_evaluate_ns"], 1.3, delta=1e-4)
         self.assertAlmostEqual(figures["t_search_ns"], VALID_EDGE - LINE_EDGE, delta=1e-4)
-        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - LINE_EDGE - 0.9 - SETUP_NS, delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - LINE_EDGE - 1.3 - SETUP_NS, delta=1e-4)
 
     def test_worst_evaluate_early(self):
         evaluations = [0.5] * 16
@@ -208,26 +223,27 @@ class TestFigures(SearchCase):
         figures = self.measure(evaluations=evaluations)
         self.assertAlmostEqual(figures["t_evaluate_ns"], 0.75, delta=1e-4)
 
-    def test_buffered_copies_ignored(self):
-        # A late crossing on a missin column must move neither figure.
-        time, signals = build()
+    def test_other_columns_ignored(self):
+        # A late crossing on a column that is not a sense output moves no figure.
+        time, signals, log = build()
         late = np.where((time > 5.2e-9) & (time < 5.4e-9), 0.0, VDD)
         extra = {f"missin{entry}": late for entry in range(16)}
         write_waveform(self.path, time, {**signals, **extra}, "v({})")
-        result, figures = run_search(self.path, self.clock)
+        self.write_log(log)
+        result, figures = run_search(self.path, self.clock, self.log)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(figures["t_evaluate_ns"], EVALUATE, delta=1e-4)
-        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 0.6 - 0.03 * 15 - SETUP_NS, delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - SETTLED - SETUP_NS, delta=1e-4)
 
-    def test_unbroken_code(self):
-        delays = [1.0] * 16
-        delays[9] = 1.3
-        figures = self.measure(delays=delays, unbroken=True)
-        self.assertAlmostEqual(figures["t_search_ns"], 1.3, delta=0.01)
+    def test_previous_searchline_pulse_ignored(self):
+        # Each window opens with a searchline pulse of the previous search,
+        # which must not be taken for the search's own edge.
+        figures = self.measure(delays=[1.0] * 16)
+        self.assertAlmostEqual(figures["t_search_ns"], VALID_EDGE - LINE_EDGE, delta=1e-4)
 
     def test_plain_names(self):
-        figures = self.measure(style="{}", delays=[1.6] * 16)
-        self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
+        figures = self.measure(style="{}")
+        self.assertAlmostEqual(figures["t_search_ns"], MATCH_DELAY, delta=1e-4)
 
     def test_valid_later_than_match(self):
         figures = self.measure(delays=[0.7] * 16)
@@ -235,140 +251,177 @@ class TestFigures(SearchCase):
 
     def test_late_valid(self):
         valid_edges = [VALID_EDGE] * 16
-        valid_edges[9] = 2.3
+        valid_edges[9] = 2.7
         figures = self.measure(delays=[1.0] * 16, valid_edges=valid_edges)
-        self.assertAlmostEqual(figures["t_search_ns"], 2.3 - LINE_EDGE, delta=1e-4)
+        self.assertAlmostEqual(figures["t_search_ns"], 2.7 - LINE_EDGE, delta=1e-4)
 
     def test_worst_delay_early(self):
-        delays = [1.5] * 16
-        delays[2] = 2.0
+        delays = [2.1] * 16
+        delays[2] = 2.35
         figures = self.measure(delays=delays)
-        self.assertAlmostEqual(figures["t_search_ns"], 2.0, delta=1e-4)
+        self.assertAlmostEqual(figures["t_search_ns"], 2.35, delta=1e-4)
 
     def test_worst_delay_late(self):
-        delays = [1.5] * 16
-        delays[13] = 2.1
+        delays = [2.1] * 16
+        delays[13] = 2.4
         figures = self.measure(delays=delays)
-        self.assertAlmostEqual(figures["t_search_ns"], 2.1, delta=1e-4)
+        self.assertAlmostEqual(figures["t_search_ns"], 2.4, delta=1e-4)
 
     def test_worst_slack_early(self):
-        figures = self.measure(late_settle=(1, 7, 1.3))
-        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 1.3 - SETUP_NS, delta=1e-4)
+        figures = self.measure(late_settle=(1, 7, 2.0))
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 2.0 - SETUP_NS, delta=1e-4)
 
     def test_worst_slack_late(self):
-        figures = self.measure(late_settle=(15, 3, 1.35))
-        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 1.35 - SETUP_NS, delta=1e-4)
+        figures = self.measure(late_settle=(15, 3, 2.05))
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 2.05 - SETUP_NS, delta=1e-4)
 
     def test_worst_slack_full_match(self):
-        figures = self.measure(late_settle=(0, 11, 1.45))
-        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 1.45 - SETUP_NS, delta=1e-4)
+        figures = self.measure(late_settle=(0, 11, 2.15))
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE - 2.15 - SETUP_NS, delta=1e-4)
 
     def test_strobe_after_valid(self):
         # The gate may close just after VALID rises on the same clock edge.
-        figures = self.measure(late_settle=(3, 7, 1.4), strobe_edges={3: VALID_EDGE + 0.1})
-        self.assertAlmostEqual(figures["strobe_slack_ns"], VALID_EDGE + 0.1 - 1.4 - SETUP_NS, delta=1e-4)
+        figures = self.measure(late_settle=(3, 7, 2.2), strobe_edges={3: VALID_EDGE + 0.1})
+        self.assertAlmostEqual(figures["strobe_slack_ns"], VALID_EDGE + 0.1 - 2.2 - SETUP_NS, delta=1e-4)
 
     def test_strobe_from_gate_not_clock(self):
-        # Closing the latches late gives slack, whatever the clock does.
         edges = {index: STROBE_EDGE + 0.08 for index in range(17)}
         figures = self.measure(strobe_edges=edges)
-        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE + 0.08 - 0.6 - 0.03 * 15 - SETUP_NS,
-                               delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_slack_ns"], STROBE_EDGE + 0.08 - SETTLED - SETUP_NS, delta=1e-4)
 
     def test_full_match_at_end(self):
-        figures = self.measure(full_matches=(16,), delays=[1.6] * 16)
-        self.assertAlmostEqual(figures["t_search_ns"], 1.6, delta=1e-4)
+        figures = self.measure(full_matches=(16,))
+        self.assertAlmostEqual(figures["t_search_ns"], MATCH_DELAY, delta=1e-4)
         self.assertAlmostEqual(figures["ml_low_v"], VDD - ML_DIP, delta=1e-5)
+
+    def test_extra_miss_counts(self):
+        # A seventeenth one-bit miss, of any bit, is measured like the others.
+        delays = [2.1] * 17
+        delays[16] = 2.45
+        figures = self.measure(misses=17, delays=delays, bits=list(range(16)) + [5])
+        self.assertAlmostEqual(figures["t_search_ns"], 2.45, delta=1e-4)
+
+    def test_other_searches_not_measured(self):
+        time, signals, log = self.write()
+        self.write_log([line.replace(" 1 -1", " 0 -1") if index else line for index, line in enumerate(log)]
+                       + [f"{float(log[-1].split()[0]) + 1.5:.4f} 0 -1"])
+        result, figures = run_search(self.path, self.clock, self.log)
+        self.assertEqual(result.returncode, 0, result.stderr)
 
 
 # FAILURES
 
 class TestFailures(SearchCase):
     def test_missing_file(self):
+        self.write_log(["1.0 1 -1"])
         self.assertFails()
 
     def test_garbled_file(self):
+        self.write()
         with open(self.path, "w") as handle:
-            handle.write("time v(step0)\n0.0 1.0\nnot a waveform\n")
+            handle.write("time v(valid)\n0.0 1.0\nnot a waveform\n")
         self.assertFails()
 
     def test_cut_off_file(self):
+        self.write()
         self.path = os.path.join(ROOT, "tests", "cases", "search_cut_off.txt")
-        self.assertIn("line 8: 5 columns, expected 54", self.assertFails())
+        self.assertIn("line 8: 5 columns, expected 53", self.assertFails())
 
     def test_fifteen_misses(self):
-        time, signals = build(misses=15)
-        write_waveform(self.path, time, signals)
-        self.assertIn("15 one-bit-miss", self.assertFails())
+        self.write(misses=15)
+        self.assertIn("bits [15]", self.assertFails())
 
     def test_missing_column(self):
-        time, signals = build()
-        write_waveform(self.path, time, signals, drop=("miss9",))
+        self.write(drop=("miss9",))
         self.assertIn("miss9", self.assertFails())
 
     def test_missing_critical_sense(self):
-        time, signals = build()
-        write_waveform(self.path, time, signals, drop=("miss15",))
+        self.write(drop=("miss15",))
         self.assertIn("miss15", self.assertFails())
 
+    def test_missing_gate_column(self):
+        self.write(drop=("match_gate",))
+        self.assertIn("match_gate", self.assertFails())
+
     def test_no_sense_rise(self):
-        time, signals = build()
-        signals["miss15"] = np.where((time > 28e-9) & (time < 32e-9), 0.0, signals["miss15"])
-        write_waveform(self.path, time, signals)
+        time, signals, log = build()
+        signals["miss15"] = np.where((time > 34.5e-9) & (time < 37e-9), 0.0, signals["miss15"])
+        write_waveform(self.path, time, signals, "v({})")
+        self.write_log(log)
         self.assertIn("miss15", self.assertFails())
 
     def test_no_full_match(self):
-        time, signals = build(full_matches=())
-        write_waveform(self.path, time, signals)
-        self.assertIn("full-match", self.assertFails())
+        self.write(full_matches=())
+        self.assertIn("full match", self.assertFails())
 
     def test_no_searchline_edge(self):
-        time, signals = build()
+        time, signals, log = build()
         signals["sl4"] = np.zeros_like(time)
         signals["slb4"] = np.zeros_like(time)
         write_waveform(self.path, time, signals)
+        self.write_log(log)
         self.assertIn("sl4", self.assertFails())
 
-    def test_missing_clock(self):
-        time, signals = build()
+    def test_gate_never_closes(self):
+        time, signals, log = build()
+        signals["match_gate"] = np.zeros_like(time)
         write_waveform(self.path, time, signals)
+        self.write_log(log)
+        self.assertIn("closing of the MATCH latches", self.assertFails())
+
+    def test_no_valid_edge(self):
+        time, signals, log = build()
+        signals["valid"] = np.zeros_like(time)
+        write_waveform(self.path, time, signals)
+        self.write_log(log)
+        self.assertIn("VALID", self.assertFails())
+
+    def test_missing_clock(self):
+        self.write()
         os.remove(self.clock)
         self.assertIn("clock.txt", self.assertFails())
 
     def test_garbled_clock(self):
-        time, signals = build()
-        write_waveform(self.path, time, signals)
+        self.write()
         self.write_clock(clock_table().replace("1.500000000e-09    1s", "1.500000000e-09    Us"))
         self.assertIn("strong 0 or 1", self.assertFails())
 
     def test_wrong_clock_node(self):
-        time, signals = build()
-        write_waveform(self.path, time, signals)
+        self.write()
         self.write_clock(clock_table(node="dig_step0"))
         self.assertIn("expected dig_clk", self.assertFails())
 
     def test_cut_off_clock(self):
-        time, signals = build()
-        write_waveform(self.path, time, signals)
+        self.write()
         self.clock = os.path.join(ROOT, "tests", "cases", "clock_cut_off.txt")
         self.assertIn("line 13", self.assertFails())
 
-    def test_missing_gate_column(self):
-        time, signals = build()
-        write_waveform(self.path, time, signals, drop=("match_gate",))
-        self.assertIn("match_gate", self.assertFails())
+    def test_missing_log(self):
+        self.write()
+        os.remove(self.log)
+        self.assertIn("search_log.txt", self.assertFails())
 
-    def test_gate_never_closes(self):
-        time, signals = build()
-        signals["match_gate"] = np.zeros_like(time)
-        write_waveform(self.path, time, signals)
-        self.assertIn("closing of the MATCH latches", self.assertFails())
+    def test_garbled_log(self):
+        self.write()
+        self.write_log(["1.0 2 x"])
+        self.assertIn("not a time, a code and a bit", self.assertFails())
 
-    def test_no_valid_edge(self):
-        time, signals = build()
-        signals["valid"] = np.zeros_like(time)
-        write_waveform(self.path, time, signals)
-        self.assertIn("VALID", self.assertFails())
+    def test_log_bit_without_miss(self):
+        self.write()
+        self.write_log(["1.0 1 3"])
+        self.assertIn("does not suit", self.assertFails())
+
+    def test_log_backwards(self):
+        time, signals, log = self.write()
+        self.write_log([log[1], log[0]] + log[2:])
+        self.assertIn("backwards", self.assertFails())
+
+    def test_waveform_ends_early(self):
+        time, signals, log = build()
+        keep = time < 50e-9
+        write_waveform(self.path, time[keep], {name: values[keep] for name, values in signals.items()})
+        self.write_log(log)
+        self.assertFails()
 
 
 if __name__ == "__main__":

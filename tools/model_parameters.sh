@@ -1,13 +1,13 @@
 #!/bin/bash
 # Core parameter sets of the typical corner for the logic bench, from the
-# model bench's block runs: bash tools/model_parameters.sh OUTPUT
+# search bench's block runs: bash tools/model_parameters.sh OUTPUT
 set -euo pipefail
 
 output=${1:?output file}
 supplies="0.9 1.08 1.2 1.32"
-runs=build/signoff/tobra_tag.sim.model/spec/model
+runs=build/signoff/tobra_tag.sim.search/spec/search
 
-MODEL_PARAMETERS_ONLY=1 signoff sim signoff/tobra_tag.toml model --corner tt \
+MODEL_PARAMETERS_ONLY=1 signoff sim signoff/tobra_tag.toml search --corner tt \
     --at vdd=$(echo $supplies | tr ' ' ',') > /dev/null || true
 
 for vdd in $supplies; do

@@ -118,18 +118,10 @@ module tobra_tag_model_top;
     $fdisplay(event_file, "%.4f %s %s", $realtime, name, level(value));
   endtask
 
-  logic [1:0] step_node;
-
-  always @(step_out) step_node <= #(CosimDelay + BridgeHalf) step_out;
-
   always @(valid)            log_event("valid", valid);
   always @(match[15])        log_event("match15", match[15]);
   always @(model.match_gate) log_event("match_gate", model.match_gate);
   always @(clk)              log_event("clk", clk);
-  always @(step_node) begin
-    log_event("step0", step_node[0]);
-    log_event("step1", step_node[1]);
-  end
 
   always @(model.core.sl_on or model.core.key) begin
     for (int bit_index = 0; bit_index < 16; bit_index++) begin

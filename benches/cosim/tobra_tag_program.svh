@@ -69,10 +69,18 @@
     return count;
   endfunction
 
-  function automatic logic [1:0] search_code(logic [15:0] search_key);
-    if (stored[15] == search_key) return 2'd1;
-    if (ones(stored[15] ^ search_key) == 1) return 2'd2;
-    return 2'd0;
+  // Searches that the search bench measures: 1 a full match of entry 15, 2 a
+  // one-bit miss of it, 0 any other.
+  function automatic int search_code(logic [15:0] search_key);
+    if (stored[15] == search_key) return 1;
+    if (ones(stored[15] ^ search_key) == 1) return 2;
+    return 0;
+  endfunction
+
+  function automatic int missed_bit(logic [15:0] search_key);
+    for (int b = 0; b < 16; b++)
+      if (stored[15][b] !== search_key[b]) return b;
+    return -1;
   endfunction
 
   // ERROR COUNT
@@ -103,14 +111,17 @@
   int          cycle;
 
   // Every vector that the scoreboard reads also goes to match_vectors.txt,
-  // flushed at once, since ngspice may end the run before Icarus closes it.
-  int vector_file;
+  // and every search taken to search_log.txt (its edge in ns, code and
+  // missed bit), flushed at once, since ngspice may end the run before
+  // Icarus closes them.
+  int vector_file, search_file;
 
   initial begin
     head  = 0;
     tail  = 0;
     cycle = 0;
     vector_file = $fopen("match_vectors.txt", "w");
+    search_file = $fopen("search_log.txt", "w");
   end
 
   always @(posedge clock) begin
@@ -133,8 +144,9 @@
   // and ready is read before the edge updates it. The next request is raised
   // at the edge that takes the current one, so operations follow back to
   // back. The including module delays the requests to the pins and holds
-  // addr and data until the data register has closed. A marked search holds the driver until its window closes,
-  // which leaves one cycle with step at zero before the next window.
+  // addr and data until the data register has closed. A marked search (the
+  // energy bench's) holds the driver until its window closes, which leaves
+  // one cycle with step at zero before the next window.
   task automatic issue(input logic write_op, input int entry,
                        input logic [15:0] word, input logic [1:0] code);
     logic taken;
@@ -158,6 +170,9 @@
       pending_match[tail % Depth] = expected_match(word);
       pending_cycle[tail % Depth] = cycle;
       tail++;
+      $fdisplay(search_file, "%.4f %0d %0d", $realtime, search_code(word),
+                search_code(word) == 2 ? missed_bit(word) : -1);
+      $fflush(search_file);
     end
 
     if (taken && code != 2'd0) begin
@@ -209,17 +224,9 @@
     for (int n = 0; n < 2 * MaxWait && head != tail; n++) @(posedge clock);
   endtask
 
-  // A marked search starts only after every earlier valid, so that the only
-  // valid in its window is its own. Only the search bench measures windows,
-  // so the other programs run their searches back to back unmarked.
   task automatic search(input logic [15:0] search_key);
-    logic [1:0] code;
     if (operation == FirstOperation) check_start();
-    if (operation >= FirstOperation && operation < EndOperation) begin
-      code = (Program == ProgramSearch) ? search_code(search_key) : 2'd0;
-      if (code != 2'd0) drain();
-      search_as(search_key, code);
-    end
+    if (operation >= FirstOperation && operation < EndOperation) search_as(search_key, 2'd0);
     operation++;
   endtask
 

@@ -10,7 +10,7 @@ VDD = 0.9
 
 
 def search_case():
-    names = ["time", "v(step0)", "v(step1)", "v(valid)", "v(match15)", "v(xcore.ml15)"]
+    names = ["time", "v(valid)", "v(match15)", "v(match_gate)", "v(xcore.ml15)"]
     names += [f"v(xcore.{kind}{bit})" for kind in ("sl", "slb") for bit in range(16)]
     names += [f"v(miss{entry})" for entry in range(16)]
     rows = [" ".join([f"{step * 0.25e-9:.10e}"] + ["0.0000000000e+00"] * (len(names) - 1)) for step in range(6)]

@@ -6,7 +6,7 @@ stop in the middle of a row, which the measurement code must refuse.
 
 `core_parameters_tt.txt` holds the core parameter sets of the typical corner at 0.9, 1.08,
 1.2 and 1.32 V that the logic bench feeds to the macro model. It is written by
-`tools/model_parameters.sh`, which runs the model bench's block runs alone, and no figure
+`tools/model_parameters.sh`, which runs the search bench's block runs alone, and no figure
 of the logic bench is tuned to it.
 
 `route_drc.rpt` is the detailed-route report of the sequencer with the router stopped after
