@@ -132,7 +132,7 @@ xmatch14_load match14_seen match14 vdd 0 sg13g2_buf_1
 xmatch15_load match15_seen match15 vdd 0 sg13g2_buf_1
 
 * The flops and latches start from their reset.
-.tran 20p 13n
+.tran 20p 14n
 
 .control
 set xtrtol=7

@@ -70,9 +70,11 @@ ln -sf "$root/build/cosim/search.vvp" "$run/search.vvp"
 # The logic bench's parameter sets come from the block runs alone
 # (tools/model_parameters.sh), without this run and the model's.
 parameters_only=${MODEL_PARAMETERS_ONLY:-0}
+search_job=
 if [ "$parameters_only" != 1 ]; then
-    simulate search &
+    (cd "$run" && exec ngspice -b search.sp > search.log 2>&1) &
     search_job=$!
+    trap '[ -z "$search_job" ] || kill "$search_job" 2> /dev/null || true' EXIT
 fi
 
 # BLOCK RUNS
@@ -117,7 +119,9 @@ cp "$run/core_parameters.txt" "$run/model/"
 model_errors=$(figure errors "$run/model/model.log")
 [ -n "$model_errors" ] || { echo "search: no error count in the model log" >&2; exit 1; }
 
-wait "$search_job" || { echo "search: the critical-path run failed" >&2; exit 1; }
+wait "$search_job" || { search_job=; echo "search: ngspice failed on search, see $run/search.log" >&2; exit 1; }
+search_job=
+check_run search
 
 # FIGURES
 errors=$(figure errors "$run/search.log")
