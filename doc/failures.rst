@@ -407,8 +407,8 @@ the third shows the figure out of reach inside the one-cycle fast window.
    The worst path is now the MATCH gate's half-cycle check (strobe flop, inverter and
    nor2 against the falling edge) at 0.534 ns. A buf_16 in place of the buf_8 made the
    path 37 ps longer after a dfrbpq_1 and 5 ps longer after a dfrbpq_2 in OpenSTA on the
-   same routed netlist, because its input loads the flop, so it was not routed. The buffer sits about 20 um from the sl_en pin and that
-   wire adds 8 ps, so pin placement was left to the flow. The design taken costs no met
+   same routed netlist, because its input loads the flop, so it was not routed. The buffer
+   sits about 20 um from the sl_en pin and that wire adds 8 ps, so pin placement was left to the flow. The design taken costs no met
    row. Against commit f8b4582, search_energy is 4.815 pJ against 4.870 (tt, 1.2 V),
    standby_current 6.715 uA against 6.646 (ff_hot, 125 C, 0.9 V), and at ss_cold,
    1.08 V the strobe slack is 0.360 ns against 0.239 with 0 errors (`signoff sim` of the
@@ -438,14 +438,6 @@ ss_cold, 1.08 V, or from a two-cycle fast window, which puts t_search near 3.8 n
 review, finding 19). Neither is taken. At 0.9 V the evaluate window is three cycles and
 the path has more than 4 ns, and the routed netlist runs at 0.9 V as transistors in the
 crossing runs. The row stands unmet with its three attempts.
-
-The path that sets the figure is the one that the fast window needs at 1.08 V and above:
-the core takes about 1.3 ns of the 2 ns cycle from the sl_en pin (search bench,
-ss_cold, 1.08 V), which leaves the sequencer's launch about 0.7 ns. At 0.9 V the
-evaluate window is three cycles and the path has more than 4 ns. Meeting 0.8 ns on it
-would need a two-cycle fast window, which puts t_search near 3.8 ns against the
-specification's 3 ns (design review, finding 19), so the row stays on the pending list
-with its figure. The routed netlist runs at 0.9 V as transistors in the crossing runs.
 
 Array parts lost their last write
 ---------------------------------
