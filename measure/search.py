@@ -135,7 +135,9 @@ def describe(start):
     return f"search taken at {start / NANOSECOND:.4g} ns"
 
 
-def measure(time, signals, clock_rises, searches, vdd, setup):
+def search_records(time, signals, clock_rises, searches, vdd, setup):
+    # One record for each measured search: its take, code and bit, its
+    # searchline edge, strobe edge and VALID rise, and its own figures.
     half = vdd / 2
     valid_rises = crossings(time, signals["valid"], half, "rise")
     match_crossings = crossings(time, signals["match15"], half)
@@ -155,12 +157,13 @@ def measure(time, signals, clock_rises, searches, vdd, setup):
     if not any(code == FULL_MATCH for _, code, _ in measured):
         raise MeasureError("the log holds no full match")
 
-    delays, evaluations, slacks, lows = [], [], [], []
+    records = []
     for take, code, bit in measured:
+        record = {"take": take, "code": code, "bit": bit}
         valid = between(valid_rises, take + period, time[-1] + 1)
         if not valid.size:
             raise MeasureError(f"no VALID rise for the {describe(take)}")
-        valid = valid[0]
+        record["valid"] = valid = valid[0]
         stop = valid + period / 2
         if stop > time[-1]:
             raise MeasureError(f"the waveform ends before the {describe(take)} is done")
@@ -171,40 +174,53 @@ def measure(time, signals, clock_rises, searches, vdd, setup):
         closing = between(gate_falls, take + period, valid + period / 4)
         if not closing.size:
             raise MeasureError(f"no closing of the MATCH latches for the {describe(take)}")
-        strobe = closing[-1]
+        record["strobe"] = strobe = closing[-1]
 
         # Search time and evaluate time
         if code == ONE_BIT_MISS:
             line = between(line_rises[bit], take + period, valid)
             if not line.size:
                 raise MeasureError(f"no rise of sl{bit} or slb{bit} for the {describe(take)}")
-            match = between(match_crossings, line[0], stop)
-            delays.append((max(valid, match[-1]) if match.size else valid) - line[0])
-            sense = between(critical_rises, line[0], stop)
+            record["line"] = line = line[0]
+            match = between(match_crossings, line, stop)
+            record["t_search"] = (max(valid, match[-1]) if match.size else valid) - line
+            sense = between(critical_rises, line, stop)
             if not sense.size:
                 raise MeasureError(f"no rise of miss{ENTRIES - 1} after the searchline edge for the {describe(take)}")
-            evaluations.append(sense[0] - line[0])
+            record["t_evaluate"] = sense[0] - line
 
         # Matchline low
         else:
             edges = np.concatenate([between(rises, take + period, valid) for rises in line_rises])
             if not edges.size:
                 raise MeasureError(f"no searchline rise for the full-match {describe(take)}")
-            if strobe <= edges.min():
+            record["line"] = edges.min()
+            if strobe <= record["line"]:
                 raise MeasureError(f"strobe edge precedes the searchline edge for the full-match {describe(take)}")
-            lows.append(minimum_between(time, signals["ml15"], edges.min(), strobe))
+            record["ml_low"] = minimum_between(time, signals["ml15"], record["line"], strobe)
 
         # Strobe slack
         # Taken at the sense outputs, which are the MATCH latches' data pins,
         # against the closing of the latches' gate.
+        slacks = []
         for entry in range(ENTRIES):
             settle = between(miss_crossings[entry], take, strobe)
             if settle.size:
                 slacks.append(strobe - settle[-1] - setup)
+        if slacks:
+            record["slack"] = min(slacks)
+        records.append(record)
+    return records
+
+
+def measure(time, signals, clock_rises, searches, vdd, setup):
+    records = search_records(time, signals, clock_rises, searches, vdd, setup)
+    misses = [record for record in records if record["code"] == ONE_BIT_MISS]
+    slacks = [record["slack"] for record in records if "slack" in record]
     if not slacks:
         raise MeasureError("no miss crossing before any strobe edge")
-
-    return max(delays), max(evaluations), min(slacks), min(lows)
+    return (max(record["t_search"] for record in misses), max(record["t_evaluate"] for record in misses),
+            min(slacks), min(record["ml_low"] for record in records if record["code"] == FULL_MATCH))
 
 
 def main(arguments):

@@ -11,19 +11,18 @@ import numpy as np
 TOOLS = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(TOOLS), "measure"))
 
-from plot import BLACK, COLOURS, DASHED, GREY, RIGHT, Axes, Canvas  # noqa: E402
-from search import ONE_BIT_MISS, code_windows, read_clock, read_waveform, split_searches  # noqa: E402
-from waveform import MeasureError, between, crossings  # noqa: E402
+from plot import COLOURS, GREY, corner_axis, figure, level, save  # noqa: E402
+from search import ONE_BIT_MISS, read_clock, read_log, read_waveform, search_records  # noqa: E402
+from waveform import MeasureError  # noqa: E402
 
 CONFIGS = (("tobra_tag", "Macro"), ("cam_cell", "Bitcell"), ("cam_array", "Array"))
 SEARCH_SUPPLIES = (0.9, 1.08, 1.32)
-MODEL_SUPPLIES = (1.08, 0.9)
-WAVE_CORNER, WAVE_SUPPLY = "tt", 1.08
+DISCHARGE_CORNER, DISCHARGE_SUPPLY = "tt", 1.08
+WORST_CORNER, WORST_SUPPLY = "ss_cold", 1.08
 CRITICAL_ENTRY = 15
-WIDTH = 640
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 WHERE = re.compile(r"^(?P<corner>[\w.-]+)(?P<pairs>(?: \w+=[^\s,]+)*)(?: sample (?P<sample>\d+))?(?:, (?P<statistic>.+))?$")
-RANGE_BENCHES = {"array", "search", "model", "margins", "weak_write", "energy", "standby", "blocks"}
+RANGE_BENCHES = {"array", "search", "margins", "weak_write", "energy", "standby", "blocks"}
 
 # Netlist words of signoff's values table, then what each bench adds
 NETLISTS = {"schematic": "cell extracted, other blocks schematic", "configured": "cell extracted",
@@ -32,12 +31,13 @@ SOURCES = {
     "array": (True, "sequencer as transistors"),
     "energy": (True, "sequencer as transistors"),
     "standby": (True, "sequencer as transistors"),
-    "search": (True, "sequencer as RTL"),
+    "search": (True, "the sequencer's timing path as routed kit transistors, its other outputs RTL"),
     "margins": (True, "no sequencer"),
     "weak_write": (True, "no sequencer"),
     "retention": (True, "no sequencer"),
-    "model": (False, "model, against the transistors of the search bench (cell extracted, other blocks "
-                     "schematic, sequencer as RTL)"),
+    "search.error_pct": (False, "model, against the transistors of the same search run (cell extracted, other "
+                                "blocks schematic, the sequencer's timing path as routed kit transistors)"),
+    "search.vector_mismatches": (False, "model, against the transistors of the same search run"),
     "logic": (False, "model and sequencer RTL, no transistors"),
     "flow": (False, "sequencer routed in the kit's OpenROAD flow, static timing"),
     "stack": (False, "cell extracted"),
@@ -240,9 +240,10 @@ class Row:
 
     @property
     def source(self):
-        if self.bench not in SOURCES:
+        key = f"{self.bench}.{self.figure}" if f"{self.bench}.{self.figure}" in SOURCES else self.bench
+        if key not in SOURCES:
             raise DatasheetError(f"{self.config} row {self.name}: no source is known for bench {self.bench}")
-        uses_netlist, words = SOURCES[self.bench]
+        uses_netlist, words = SOURCES[key]
         if not uses_netlist:
             return words
         labels = sorted({netlist for _, _, netlist in self.points}) or [DEFAULT_NETLIST[self.config]]
@@ -377,156 +378,143 @@ def timing_table(timing):
 
 
 def read_model(root, corners):
-    folder = os.path.join(root, "build", "signoff", "tobra_tag", "spec", "model")
-    if not os.path.isdir(folder):
-        return None, f"{os.path.relpath(folder, root)} is missing"
-    names = ("t_search_model_ns", "t_search_transistor_ns", "t_evaluate_model_ns", "t_evaluate_transistor_ns",
-             "error_pct")
-    model, missing = [], []
+    # The search bench prints the model's times beside the transistors' from
+    # the same run, at every supply; the rows judge 1.08 and 0.9 V.
+    names = ("t_search_ns", "t_search_model_ns", "t_evaluate_ns", "t_evaluate_model_ns", "error_pct",
+             "vector_mismatches")
+    model = []
     for corner in corners:
-        for vdd in MODEL_SUPPLIES:
-            log = os.path.join(run_folder(root, "tobra_tag", "model", corner, vdd), "command.log")
-            try:
-                model.append({"corner": corner, "vdd": vdd, **read_log_figures(log, names)})
-            except DatasheetError:
-                missing.append(os.path.relpath(log, root))
-    if missing:
-        return None, f"no figures in {', '.join(missing)}"
-    return model, ""
+        for vdd in SEARCH_SUPPLIES:
+            log = os.path.join(run_folder(root, "tobra_tag", "search", corner, vdd), "command.log")
+            model.append({"corner": corner, "vdd": vdd, **read_log_figures(log, names)})
+    return model
 
 
 def model_table(model):
     header = ["Corner", "VDD V", "t_search model ns", "transistors ns", "t_evaluate model ns", "transistors ns",
-              "error %"]
+              "error %", "MATCH bits unlike"]
     rows = [[entry["corner"], f"{entry['vdd']:g}", f"{entry['t_search_model_ns']:.3f}",
-             f"{entry['t_search_transistor_ns']:.3f}", f"{entry['t_evaluate_model_ns']:.3f}",
-             f"{entry['t_evaluate_transistor_ns']:.3f}", f"{entry['error_pct']:.1f}"] for entry in model]
+             f"{entry['t_search_ns']:.3f}", f"{entry['t_evaluate_model_ns']:.3f}",
+             f"{entry['t_evaluate_ns']:.3f}", f"{entry['error_pct']:.1f}", f"{entry['vector_mismatches']:.0f}"]
+            for entry in model]
     return simple_table(header, rows)
 
 
-# WAVEFORM
+# WAVEFORMS
 
-def discharge_wave(root):
-    folder = run_folder(root, "tobra_tag", "search", WAVE_CORNER, WAVE_SUPPLY)
+def search_wave(root, corner, vdd, choose):
+    # The one-bit miss that choose picks from the run's records, with its
+    # waveforms from a cycle before its searchline edge to a cycle past its
+    # VALID, in ns from that edge.
+    folder = run_folder(root, "tobra_tag", "search", corner, vdd)
     try:
         time, signals = read_waveform(os.path.join(folder, "search_wave.txt"))
         clock_rises = read_clock(os.path.join(folder, "search_clock.txt"))
+        searches = read_log(os.path.join(folder, "search_log.txt"))
+        setup = read_log_figures(os.path.join(folder, "command.log"), ("t_match_setup_ns",))["t_match_setup_ns"] * 1e-9
+        records = search_records(time, signals, clock_rises, searches, vdd, setup)
     except MeasureError as error:
-        raise DatasheetError(str(error))
-    if len(clock_rises) < 2:
-        raise DatasheetError(f"{folder}/search_clock.txt: fewer than two clock rises")
-
-    half = WAVE_SUPPLY / 2
-    period = np.median(np.diff(clock_rises))
-    valid_rises = crossings(time, signals["valid"], half, "rise")
-    searches = [window for window in split_searches(code_windows(time, signals, half), valid_rises, period / 4)
-                if window[0] == ONE_BIT_MISS]
-    if not searches:
-        raise DatasheetError(f"{folder}/search_wave.txt: no one-bit-miss search")
-
-    # The first one-bit miss is that of bit 0, the critical column.
-    _, start, stop = searches[0]
-    edges = np.sort(np.concatenate([crossings(time, signals[name], half, "rise") for name in ("sl0", "slb0")]))
-    edges = between(edges, start, stop)
-    if not edges.size:
-        raise DatasheetError(f"{folder}/search_wave.txt: no searchline rise of bit 0 in its one-bit miss")
-    edge = edges[0]
-    line = "sl0" if np.interp(edge + 0.5 * period, time, signals["sl0"]) > half else "slb0"
-    window = (time >= edge - period) & (time <= edge + 1.75 * period)
-    offset = lambda values: list(zip((time[window] - edge) * 1e9, values[window]))
-    return {"searchline": offset(signals[line]), "line": line,
-            "matchline": offset(signals[f"ml{CRITICAL_ENTRY}"]), "miss": offset(signals[f"miss{CRITICAL_ENTRY}"])}
+        raise DatasheetError(f"{folder}: {error}")
+    period = float(np.median(np.diff(clock_rises)))
+    misses = [record for record in records if record["code"] == ONE_BIT_MISS]
+    record = choose(misses)
+    edge, bit = record["line"], record["bit"]
+    half = vdd / 2
+    line = f"sl{bit}" if np.interp(edge + 0.5 * period, time, signals[f"sl{bit}"]) > half else f"slb{bit}"
+    window = (time >= edge - period) & (time <= record["valid"] + period)
+    offset = (time[window] - edge) * 1e9
+    names = {"searchline": line, "matchline": f"ml{CRITICAL_ENTRY}", "miss": f"miss{CRITICAL_ENTRY}",
+             "match": f"match{CRITICAL_ENTRY}", "valid": "valid"}
+    wave = {key: (offset, signals[name][window]) for key, name in names.items()}
+    wave.update({"line": line, "bit": bit, "corner": corner, "vdd": vdd,
+                 "t_evaluate": record["t_evaluate"] * 1e9, "t_search": record["t_search"] * 1e9,
+                 "valid_at": (record["valid"] - edge) * 1e9})
+    return wave
 
 
 # PLOTS
 
-def nice_step(span, count=6):
-    for step in (0.1, 0.2, 0.25, 0.5, 1, 2, 2.5, 5, 10):
-        if span / step <= count:
-            return step
-    return span / count
-
-
-def corner_axis(axes, corners):
-    axes.x_ticks(list(enumerate(corners)))
+WIDTH = 720
 
 
 def plot_search(timing, corners, run, path):
-    canvas = Canvas(WIDTH, 420)
-    axes = Axes(canvas, (60, 140, WIDTH - 20, 390), (-0.5, len(corners) - 0.5), (0, 11))
-    axes.frame("Search time and evaluate time (ns), critical-path bench", "corner")
-    corner_axis(axes, corners)
-    axes.y_ticks(range(0, 12), 0)
-    axes.level(3.0, "3 ns limit, fast range")
-    axes.level(10.0, "10 ns limit, low range")
-
-    legend = []
+    fig, grid = figure(WIDTH, 430)
+    axes = grid[0][0]
+    level(axes, 3.0, "3 ns limit, fast range")
+    level(axes, 10.0, "10 ns limit, low range")
     for index, vdd in enumerate(SEARCH_SUPPLIES):
         colour = COLOURS[(2, 0, 3)[index]]
         entries = {entry["corner"]: entry for entry in timing if entry["vdd"] == vdd}
-        searches = [(position, entries[corner]["t_search_ns"]) for position, corner in enumerate(corners)]
-        evaluations = [(position, entries[corner]["t_evaluate_ns"]) for position, corner in enumerate(corners)]
-        axes.curve(searches, colour, markers=True)
-        axes.curve(evaluations, colour, thickness=1, style=DASHED, markers=True, hollow=True)
+        positions = range(len(corners))
         range_word = "fast" if vdd > 1.0 else "low"
-        legend += [(f"t_search {vdd:g} V, {range_word} range", colour),
-                   (f"t_evaluate {vdd:g} V (dashed)", colour)]
-    for index, (label, colour) in enumerate(legend):
-        canvas.text(60 + (index % 2) * 290, 140 - 52 - 14 * (index // 2), label, colour)
-    canvas.text(WIDTH - 20, 6, run, GREY, halign=RIGHT)
-    canvas.save(path)
+        axes.plot(positions, [entries[corner]["t_search_ns"] for corner in corners], color=colour, marker="s",
+                  markersize=4, label=f"t_search {vdd:g} V, {range_word} range")
+        axes.plot(positions, [entries[corner]["t_evaluate_ns"] for corner in corners], color=colour, marker="o",
+                  markersize=4, markerfacecolor="white", linestyle="--", linewidth=1,
+                  label=f"t_evaluate {vdd:g} V")
+    corner_axis(axes, corners)
+    axes.set_ylim(0, 11)
+    axes.set_title("Search time and evaluate time (ns), critical-path bench", loc="left")
+    axes.set_xlabel("corner")
+    axes.legend(loc="upper left", ncol=3, bbox_to_anchor=(0, -0.14))
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, run, path)
+
+
+def plot_wave(wave, title, run, path, extra=()):
+    fig, grid = figure(WIDTH, 420)
+    axes = grid[0][0]
+    curves = (("searchline", GREY, wave["line"]), ("matchline", COLOURS[2], f"ML{CRITICAL_ENTRY}"),
+              ("miss", COLOURS[0], f"MISS{CRITICAL_ENTRY}")) + tuple(extra)
+    for key, colour, label in curves:
+        axes.plot(*wave[key], color=colour, label=label, linewidth=1.6)
+    level(axes, wave["vdd"] / 2, "VDD/2")
+    axes.set_ylim(-0.1, max(1.2, wave["vdd"] + 0.1))
+    axes.set_title(title, loc="left")
+    axes.set_xlabel(f"time from the {wave['line']} edge (ns)")
+    axes.set_ylabel("V")
+    axes.legend(loc="upper left", ncol=len(curves), bbox_to_anchor=(0, -0.14))
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, run, path)
 
 
 def plot_discharge(wave, figures, run, path):
-    canvas = Canvas(WIDTH, 380)
-    low, high = wave["matchline"][0][0], wave["matchline"][-1][0]
-    axes = Axes(canvas, (60, 110, WIDTH - 20, 350), (low, high), (-0.1, 1.2))
-    axes.frame(f"One-bit miss at bit 0, entry {CRITICAL_ENTRY}, {WAVE_CORNER}, {WAVE_SUPPLY:g} V (V)",
-               f"time from the {wave['line']} edge (ns)")
-    start = np.ceil(low * 2) / 2
-    axes.x_ticks([(value, f"{value:g}") for value in np.arange(start, high + 1e-9, 0.5)])
-    axes.y_ticks(np.arange(0, 1.21, 0.2), 1)
-    axes.level(WAVE_SUPPLY / 2, "VDD/2")
-    curves = ((wave["searchline"], GREY, wave["line"]), (wave["matchline"], COLOURS[2], f"ML{CRITICAL_ENTRY}"),
-              (wave["miss"], COLOURS[0], f"MISS{CRITICAL_ENTRY}"))
-    for index, (points, colour, label) in enumerate(curves):
-        axes.curve(points, colour)
-        canvas.text(60 + 110 * index, 110 - 52, label, colour)
-    canvas.text(60, 110 - 70, f"t_evaluate at this corner, worst of the 16 one-bit misses: "
-                              f"{figures['t_evaluate_ns']:.3f} ns", BLACK)
-    canvas.text(WIDTH - 20, 6, run, GREY, halign=RIGHT)
-    canvas.save(path)
+    title = (f"One-bit miss at bit {wave['bit']}, entry {CRITICAL_ENTRY}, {wave['corner']}, {wave['vdd']:g} V; "
+             f"t_evaluate worst of the one-bit misses {figures['t_evaluate_ns']:.3f} ns")
+    plot_wave(wave, title, run, path)
+
+
+def plot_worst(wave, run, path):
+    title = (f"Slowest one-bit miss, bit {wave['bit']} of entry {CRITICAL_ENTRY}, {wave['corner']}, "
+             f"{wave['vdd']:g} V: t_evaluate {wave['t_evaluate']:.3f} ns, t_search {wave['t_search']:.3f} ns")
+    extra = (("match", COLOURS[3], f"MATCH{CRITICAL_ENTRY}"), ("valid", COLOURS[4], "VALID"))
+    plot_wave(wave, title, run, path, extra)
 
 
 def plot_model(model, corners, run, path):
-    canvas = Canvas(WIDTH, 600)
-    for number, vdd in enumerate(MODEL_SUPPLIES):
+    fig, grid = figure(WIDTH, 620, 2, 1)
+    for axes, vdd in zip(grid[:, 0], (1.08, 0.9)):
         entries = {entry["corner"]: entry for entry in model if entry["vdd"] == vdd}
-        highest = 1.1 * max(max(entry["t_search_model_ns"], entry["t_search_transistor_ns"])
-                            for entry in entries.values())
-        step = nice_step(highest)
-        bottom = 370 - 240 * number
-        axes = Axes(canvas, (60, bottom, WIDTH - 20, bottom + 190), (-0.5, len(corners) - 0.5),
-                    (0, step * np.ceil(highest / step)))
-        range_word = "fast" if vdd > 1.0 else "low"
-        axes.frame(f"Model against transistors, {vdd:g} V, {range_word} range (ns)", "corner" if number else "")
-        corner_axis(axes, corners)
-        axes.y_ticks(np.arange(0, axes.y_high + 1e-9, step), 1 if step < 1 else 0)
+        positions = range(len(corners))
         for colour, name in ((COLOURS[0], "t_search"), (COLOURS[2], "t_evaluate")):
-            for kind, style, hollow in (("transistor", None, False), ("model", DASHED, True)):
-                points = [(position, entries[corner][f"{name}_{kind}_ns"]) for position, corner in enumerate(corners)]
-                axes.curve(points, colour, thickness=1 if hollow else 2, style=style, markers=True, hollow=hollow)
-    legend = (("t_search, transistors", COLOURS[0]), ("t_search, model (dashed)", COLOURS[0]),
-              ("t_evaluate, transistors", COLOURS[2]), ("t_evaluate, model (dashed)", COLOURS[2]))
-    for index, (label, colour) in enumerate(legend):
-        canvas.text(60 + (index % 2) * 290, 130 - 52 - 14 * (index // 2), label, colour)
-    canvas.text(WIDTH - 20, 6, run, GREY, halign=RIGHT)
-    canvas.save(path)
+            axes.plot(positions, [entries[corner][f"{name}_ns"] for corner in corners], color=colour, marker="s",
+                      markersize=4, label=f"{name}, transistors")
+            axes.plot(positions, [entries[corner][f"{name}_model_ns"] for corner in corners], color=colour,
+                      marker="o", markersize=4, markerfacecolor="white", linestyle="--", linewidth=1,
+                      label=f"{name}, model")
+        corner_axis(axes, corners)
+        axes.set_ylim(0, None)
+        range_word = "fast" if vdd > 1.0 else "low"
+        axes.set_title(f"Model against transistors, {vdd:g} V, {range_word} range (ns)", loc="left")
+        axes.legend(loc="lower right", ncol=2)
+    grid[1][0].set_xlabel("corner")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, run, path)
 
 
 # DOCUMENT
 
-def document(run, groups, verdicts, timing, model, model_note):
+def document(run, groups, verdicts, timing, model):
     parts = [f"Generated by tools/datasheet.py from this signoff run: {escape(run)}. "
              + "Its verdicts were " + ", ".join(f"SIGNOFF {verdicts[config]} ({config})" for config, _ in CONFIGS)
              + ". The result of each row is signoff's own, and every figure is as signoff recorded it."]
@@ -540,20 +528,22 @@ def document(run, groups, verdicts, timing, model, model_note):
     parts.append(list_table(["Row", "Limit", "Worst", "Result", "Source"], summary))
 
     parts.append(heading("Search timing"))
-    parts.append("Critical-path search bench, sequencer as RTL. t_search runs from the searchline edge of the "
-                 "missed bit to the later of VALID and MATCH of entry 15, t_evaluate from the same edge to MISS "
-                 "of entry 15, both at VDD/2 and worst over the 16 one-bit misses. The bench prints t_evaluate "
-                 "in every run, and no row holds it. At 1.32 V no row holds t_search or the strobe slack "
-                 "either, so those come from the bench's log as well.")
+    parts.append("Critical-path search bench, with the sequencer's timing path as routed kit transistors "
+                 "(the CLK leaf buffer, the sl_en, strobe and VALID flops, the MATCH latches and their gate "
+                 "and buffer). t_search runs from the searchline edge of the missed bit to the later of VALID "
+                 "and MATCH of entry 15, t_evaluate from the same edge to MISS of entry 15, both at VDD/2 and "
+                 "worst over the one-bit misses. The strobe slack is the closing of the MATCH latches' gate less "
+                 "the latest MISS crossing less the latches' setup from the block run of the same corner. The "
+                 "bench prints t_evaluate in every run, and no row holds it. At 1.32 V no row holds t_search or "
+                 "the strobe slack either, so those come from the bench's log as well.")
     parts.append(timing_table(timing))
 
     parts.append(heading("Model against transistors"))
-    if model:
-        parts.append("Model bench, block runs of the same corner, the model on the test sequence and the "
-                     "critical-path transistor search. The error is the worse of the two times.")
-        parts.append(model_table(model))
-    else:
-        parts.append(f"The model bench left no figures in this run ({escape(model_note)}).")
+    parts.append("Search bench: block runs of the same corner give the model's parameters, the model of the "
+                 "macro runs the same program, and its times are compared with the transistor run's. The error "
+                 "is the worse of the t_search and t_evaluate errors. The rows judge 1.08 and 0.9 V, and the "
+                 "1.32 V figures are printed too.")
+    parts.append(model_table(model))
 
     for _, label, _, rows in groups:
         parts.append(heading(f"{label} rows"))
@@ -577,10 +567,14 @@ def main(arguments):
     groups, verdicts = read_rows(options.root)
     corners = list(groups[0][2])
     timing = search_timing(options.root, groups)
-    wave = discharge_wave(options.root)
-    wave_figures = next(entry for entry in timing if entry["corner"] == WAVE_CORNER and entry["vdd"] == WAVE_SUPPLY)
-    model, model_note = read_model(options.root, corners)
-    text = document(options.run, groups, verdicts, timing, model, model_note)
+    discharge = search_wave(options.root, DISCHARGE_CORNER, DISCHARGE_SUPPLY,
+                            lambda misses: next(record for record in misses if record["bit"] == 0))
+    worst = search_wave(options.root, WORST_CORNER, WORST_SUPPLY,
+                        lambda misses: max(misses, key=lambda record: record["t_evaluate"]))
+    discharge_figures = next(entry for entry in timing
+                             if entry["corner"] == DISCHARGE_CORNER and entry["vdd"] == DISCHARGE_SUPPLY)
+    model = read_model(options.root, corners)
+    text = document(options.run, groups, verdicts, timing, model)
 
     os.makedirs(options.out, exist_ok=True)
     written = []
@@ -588,23 +582,16 @@ def main(arguments):
     with open(path, "w") as handle:
         handle.write(text)
     written.append(path)
-    for name, draw in (("datasheet_search_time.png", lambda path: plot_search(timing, corners, options.run, path)),
-                       ("datasheet_discharge.png", lambda path: plot_discharge(wave, wave_figures, options.run, path))):
+    plots = (("datasheet_search_time.png", lambda path: plot_search(timing, corners, options.run, path)),
+             ("datasheet_worst_miss.png", lambda path: plot_worst(worst, options.run, path)),
+             ("datasheet_discharge.png", lambda path: plot_discharge(discharge, discharge_figures, options.run, path)),
+             ("datasheet_model.png", lambda path: plot_model(model, corners, options.run, path)))
+    for name, draw in plots:
         draw(os.path.join(options.out, name))
         written.append(os.path.join(options.out, name))
-    path = os.path.join(options.out, "datasheet_model.png")
-    if model:
-        plot_model(model, corners, options.run, path)
-        written.append(path)
 
     for written_path in written:
         print(f"wrote {written_path} ({os.path.getsize(written_path):,} bytes)")
-    if not model:
-        print(f"skipped {path} and the model table: {model_note}")
-        # A model plot left from another run would not match these tables.
-        if os.path.exists(path):
-            os.remove(path)
-            print(f"removed the earlier {path}")
     return 0
 
 

@@ -151,11 +151,9 @@ def corner_table(results):
 
 # PLOT
 
-def plot(results, path):
-    from plot import BLACK, CENTRE, COLOURS, GREY, RIGHT, Canvas
+def plot(results, path, run="boost capacitor sweep, make sweep-boost"):
+    from plot import COLOURS, figure, level, save
 
-    width, height, panel = 760, 400, 350
-    canvas = Canvas(width, height)
     areas = sorted({run.area_um2 for run, _ in results})
     panels = (
         ("Bitline level (V)", (-0.30, 0.0), (-0.30, -0.10), [
@@ -168,33 +166,22 @@ def plot(results, path):
             ("write sf_cold -40 C", "sf_cold", -40, "wsnm_v"),
             ("hold ff_hot 1.08 V", "ff_hot", 125, "hold_snm_v"),
             ("hold fs_hot 1.08 V", "fs_hot", 125, "hold_snm_v")]))
-    for number, (title, (low, high), limits, curves) in enumerate(panels):
-        left, bottom, right, upper = 50 + number * (panel + 30), 140, 50 + number * (panel + 30) + panel - 45, 375
-        x_of = lambda area: left + (area - areas[0]) / (areas[-1] - areas[0]) * (right - left)
-        y_of = lambda value: bottom + (value - low) / (high - low) * (upper - bottom)
-        canvas.line([(left, bottom), (right, bottom), (right, upper), (left, upper), (left, bottom)], BLACK, 1)
-        canvas.text(left, upper + 6, title)
-        canvas.text((left + right) / 2, bottom - 30, "cap_cmim area (um2)", halign=CENTRE)
-        labelled = -100
-        for area in areas:
-            canvas.line([(x_of(area), bottom), (x_of(area), bottom - 4)], BLACK, 1)
-            if x_of(area) - labelled > 36:
-                canvas.text(x_of(area), bottom - 12, f"{area:.2f}", halign=CENTRE)
-                labelled = x_of(area)
-        for tick in np.arange(low, high + 0.01, 0.05):
-            canvas.line([(left - 4, y_of(tick)), (left, y_of(tick))], BLACK, 1)
-            canvas.text(left - 6, y_of(tick) - 6, f"{abs(tick):.2f}" if abs(tick) < 1e-9 else f"{tick:.2f}", halign=RIGHT)
+    fig, grid = figure(760, 400, 1, 2)
+    for axes, (title, (low, high), limits, curves) in zip(grid[0], panels):
         for limit in limits:
-            canvas.line([(left, y_of(limit)), (right, y_of(limit))], GREY, 1)
-        for index, (label, corner, temp, figure) in enumerate(curves):
-            colour = COLOURS[index]
-            points = sorted((run.area_um2, summary[figure]["mean"]) for run, summary in results
+            level(axes, limit, "")
+        for index, (label, corner, temp, name) in enumerate(curves):
+            points = sorted((run.area_um2, summary[name]["mean"]) for run, summary in results
                             if run.corner == corner and run.temp == temp)
-            canvas.line([(x_of(area), y_of(value)) for area, value in points], colour)
-            for area, value in points:
-                canvas.marker(x_of(area), y_of(value), colour)
-            canvas.text(left, bottom - 52 - 14 * index, label, colour)
-    canvas.save(path)
+            axes.plot(*zip(*points), color=COLOURS[index], marker="s", markersize=4, label=label)
+        axes.set_title(title, loc="left")
+        axes.set_xlabel("cap_cmim area (um2)")
+        axes.set_xticks(areas)
+        axes.set_xticklabels([f"{area:.2f}" for area in areas], rotation=45)
+        axes.set_ylim(low, high)
+        axes.legend(loc="best")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, run, path)
 
 
 # MAIN
