@@ -129,8 +129,8 @@ demo: all
 sweep-boost:
 	$(PYTHON) tools/sweep_boost.py run
 
-# Thirteen whole-macro runs of five parts each, 30 to 50 CPU-minutes a run, and
-# 33 short ones, two ngspice runs at a time, so about five hours. Outside CI,
+# Thirteen whole-macro runs of five parts each, 35 to 45 CPU-minutes a run, and
+# 33 short ones, two ngspice runs at a time, so about six hours. Outside CI,
 # and signoff/ holds no part of it.
 crossings: all
 	$(PYTHON) tools/crossings.py run

@@ -167,6 +167,88 @@ At ss_cold the run saw 34 wordline windows and 22 searchline windows, each with 
 its own pulse. The table above this section holds the earlier runs on the Yosys netlist;
 the other cases were not run again on the routed one.
 
+Whole macro at 0.99 V, RANGE low
+--------------------------------
+
+Just below the fast range the low range runs at nearly its top supply. Without a shunt
+the whole macro stopped there at sf, 27 C (Design failures, section Whole macro stopped
+at 0.99 V without a shunt), so the array bench was run
+at every corner at 0.99 V with RANGE low and 27 C, on commit 0f02f4f, where the
+project configuration gives every node rshunt=1e12. The command was ``python3
+tools/crossings.py run --only 'array_*0.99V*' --lanes 3``. The bench runs its program in
+five parts, and the parts shared the three lanes with the two runs without the shunt
+that the same note records, so the wall times hold waits for a lane:
+
+=====  =======  =====  ======  =====  =======  =====  ============================================  ======
+Bench  Corner   VDD V  Temp C  RANGE  Samples  In CI  Figures                                       Result
+=====  =======  =====  ======  =====  =======  =====  ============================================  ======
+array  tt       0.99   27      low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0  met
+array  ss_cold  0.99   27      low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0  met
+array  ff_hot   0.99   27      low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0  met
+array  sf_cold  0.99   27      low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0  met
+array  fs_hot   0.99   27      low    1        no     errors=0 stray_wl_pulses=0 stray_sl_pulses=0  met
+=====  =======  =====  ======  =====  =======  =====  ============================================  ======
+
+Every case saw 34 wordline and 22 searchline windows. The CPU of each part comes from
+its shell (partN_cpu_s), in seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Part 1
+     - Part 2
+     - Part 3
+     - Part 4
+     - Part 5
+     - CPU-minutes
+     - Wall minutes
+   * - tt
+     - 451.5
+     - 513.0
+     - 475.5
+     - 553.6
+     - 523.1
+     - 41.9
+     - 47.6
+   * - ss_cold
+     - 405.2
+     - 434.2
+     - 454.4
+     - 455.3
+     - 492.9
+     - 37.4
+     - 48.7
+   * - ff_hot
+     - 498.3
+     - 501.7
+     - 528.3
+     - 550.7
+     - 558.4
+     - 44.0
+     - 91.8
+   * - sf_cold
+     - 473.9
+     - 500.8
+     - 503.9
+     - 542.7
+     - 579.3
+     - 43.3
+     - 44.4
+   * - fs_hot
+     - 446.5
+     - 475.9
+     - 523.9
+     - 563.9
+     - 570.8
+     - 43.0
+     - 50.5
+
+The longest part took 9.7 CPU-minutes (part 5 at sf_cold). A part takes a lane by
+polling, not in the order that the parts began to wait, so the parts of the ff_hot case
+ran last and the case took 92 of the 120 minutes that ``patience = 2`` gives it. The
+driver's whole run took 99 minutes.
+
 Failures
 --------
 
@@ -191,7 +273,8 @@ co-simulation (fixed before these runs, see the design failures).
 Not run
 -------
 
-Every case of the list above ran. Left out of the list: the retention bench, which holds
+Every case of the list above ran. The eight earlier whole-macro cases ran the single
+deck without the shunt and were not run again on the split bench. Left out of the list: the retention bench, which holds
 no capacitor, driver or sequencer and which CI runs at -40 C and 125 C; and the margins
 bench at the locked corners, which CI runs at every corner and both temperatures. The
 search cases run the critical path with the RTL sequencer, whose launch delays come

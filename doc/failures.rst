@@ -399,3 +399,30 @@ falls in a later part is checked nowhere else. The first tt, 1.2 V run of the be
 used part images built before the fix, and this check counted 8 cells in the first part
 (the 0x5555 of entry 11) and 16 in the second (entry 5 going from 0x5555 to 0xAAAA),
 while the pulse count found 11 of 12 and 9 of 10 wordline windows.
+
+Whole macro stopped at 0.99 V without a shunt
+---------------------------------------------
+
+The node between the two off devices of a compare stack has no DC path. At sf,
+27 C, 0.99 V in the low range the whole macro with the routed sequencer stopped at
+524.7 ns with a time step too small, right after the strobe edge of the search that
+comes before the last write. The program never finished, so the run counted 256
+errors. The project configuration had no shunt, while the array configuration
+already gave every node one. Since commit f8b4582 the project configuration runs
+ngspice with rshunt=1e12 too (about 1 pA a node at 1 V), and the record and crossing
+configurations include it.
+
+The runs that show it, at sf_cold with vdd=0.99, temp=27 and range_fast=0:
+
+- The single-deck array bench of commit f8b4582 on a scratch copy of its
+  configuration without the shunt stopped at 524.694 ns (time step 3.1e-22 s) after
+  2,337 s of ngspice's elapsed time, with 20 of the 22 MATCH vectors read and 256
+  errors.
+- The split array bench of commit 8ca4ca0 on a scratch copy of its configuration
+  without the shunt finished every part with 0 errors and no stray pulse, in 39.6
+  CPU-minutes. Each part starts from .ic states and runs for at most 130 ns, so none
+  reaches the state that the single deck had reached after 525 ns, and the split bench
+  alone would not have shown this failure.
+- The split array bench of commit 0f02f4f with the shunt, as a crossing case (Corner
+  crossings, section Whole macro at 0.99 V, RANGE low), gave 0 errors and no stray
+  pulse in 43.3 CPU-minutes.

@@ -310,6 +310,34 @@ was not profiled. Levers not tried here are a shorter program on the full array,
 time steps between the clock edges, and a model bench whose transistor search runs only
 the searches of 0x0F0F.
 
+The array bench runs its program in five parts side by side (benches/array.sh, one
+ngspice process each). Each part resets the macro, starts its cells by .ic from the
+words that the earlier parts wrote, runs its own operations, and compares every cell
+at its end with the words that the next part starts from. tools/make_netlists.py places
+the cuts so that the longest part holds the least share of the clock cycles in either
+range. The two runs below were made at tt on the tree of commit 8ca4ca0, on this
+8-core machine shared with other simulations, with at most four parts at once:
+
+| Part | Operations | Cycles fast / low | CPU s, 1.2 V | CPU s, 0.9 V |
+| --- | --- | --- | --- | --- |
+| 1 | 12 checkerboard writes | 48 / 48 | 484.6 | 374.8 |
+| 2 | 4 checkerboard writes, 2 searches, 6 inverse writes | 46 / 52 | 458.0 | 409.3 |
+| 3 | 10 inverse writes, 2 searches | 46 / 52 | 482.7 | 422.5 |
+| 4 | 0x0F0F into entry 15, its search, 8 one-bit misses | 31 / 58 | 373.1 | 450.8 |
+| 5 | 8 one-bit misses, 0x0F0F into entry 0, its search | 31 / 58 | 367.0 | 445.5 |
+| all | 34 writes, 22 searches | 202 / 268 | 2,165 | 2,103 |
+
+Both runs gave 0 errors and no stray pulse, with 34 wordline and 22 searchline windows
+(`signoff sim signoff/tobra_tag.toml array --corner tt --at vdd=1.2 -j 1`, then 0.9).
+They shared four lanes and took 16.7 and 21.0 minutes of wall time, two rounds of
+parts each. With every part started at once a run takes about its longest part, 8
+minutes here. The parts add up to 36 and 35 CPU-minutes, against about 40 for the
+single deck in the CI runs above. ngspice's rusage on this build prints elapsed seconds ("Total elapsed time",
+"Total analysis time"; two runs pinned to one core each printed 25.5 s against 12.7 s
+of CPU), so the bench takes each part's CPU from its shell and prints it as
+partN_cpu_s. signoff counts a command bench as one job, so one run of the array bench
+puts five processes on the machine.
+
 ## Commands
 
     make demo          # the array bench at the typical corner, with its figures
