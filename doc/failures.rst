@@ -380,3 +380,20 @@ evaluate window is three cycles and the path has more than 4 ns. Meeting 0.8 ns 
 would need a two-cycle fast window, which puts t_search near 3.8 ns against the
 specification's 3 ns (design review, finding 19), so the row stays on the pending list
 with its figure. The routed netlist runs at 0.9 V as transistors in the crossing runs.
+
+Worst-miss series stopped with a time step too small
+----------------------------------------------------
+
+The first long series of the worst-miss record bench (17 searches in the low range,
+ss_cold and sf_cold at 0.9 V) stopped at a precharge release with "timestep too small"
+on the supply's branch current, each time at another release as the edges were moved.
+With XSPICE built in, ngspice merges a time point into a breakpoint only within 10 times
+its least step (2e-21 s at a 20 ps step). The stimulus edges all sat on whole multiples
+of 50 ps, so the 20 ps steps laid from one breakpoint ran almost exactly onto the next.
+We take it that rounding left a time point just short of it, and that the supply
+current, which sums every capacitor's current, cannot converge in the step forced from
+there. Raising abstol to 100 pA only moved the stop to a later release. The source ramps
+are now 47.3 ps, so no gap between breakpoints is a whole number of steps, and both
+series run to the end. Breakpoints were also written with four significant digits at
+first, which merged the two corners of a ramp past 100 ns; they are now written to 0.1
+ps and checked to rise.

@@ -281,6 +281,17 @@ sequencer at ss_cold and sf_cold at 0.9 V and in the fast range at 1.08 V, and i
 range at 1.08 V. Outside CI; every result, the two cases that failed first and their
 fixes are in doc/crossings.rst.
 
+### Slowest one-bit miss
+
+The record bench worst_miss runs chosen stored words and keys on the critical-path
+netlist without the sequencer (`signoff sim records/tobra_tag_records.toml worst_miss
+--corner ss_cold --at vdd=1.08 --out build/worst/ss_1v08 -j 1`, and at sf_cold and
+0.9 V). At all four points the slowest is entry 15 storing 0x0001 searched for 0x0000,
+with entries 14, 1 and 0 storing 0xFFFF, after a full match and with ML15 not discharged
+before: t_evaluate 0.837 ns at ss_cold, 1.08 V and 1.782 ns at 0.9 V. The matchline's
+history moves the figure by 4 to 6%, and the word and key by 2%. The analysis, the cases
+and every figure are in doc/worst_miss.rst.
+
 ## CPU
 
 Measured on clean clones with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores),

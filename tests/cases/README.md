@@ -12,3 +12,8 @@ of the logic bench is tuned to it.
 `route_drc.rpt` is the detailed-route report of the sequencer with the router stopped after
 its first pass, which left 11 violations. `route_drc_cut_off.rpt` is the same report cut off
 in the middle of a violation, which the flow bench must refuse.
+
+`worst_miss.txt` lists the searches of the worst-miss record bench (doc/worst_miss.rst).
+Each line holds a case name, the idle cycles added to every precharge, the stored words of
+entries 15, 14, 1 and 0, and the keys in order. The first key only sets the state that the
+others start from, and every later key that misses entry 15 in one bit is timed.
