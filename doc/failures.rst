@@ -484,3 +484,28 @@ The runs that show it, at sf_cold with vdd=0.99, temp=27 and range_fast=0:
 - The split array bench of commit 0f02f4f with the shunt, as a crossing case (Corner
   crossings, section Whole macro at 0.99 V, RANGE low), gave 0 errors and no stray
   pulse in 43.3 CPU-minutes.
+
+The path that sets the figure is the one that the fast window needs at 1.08 V and above:
+the core takes about 1.3 ns of the 2 ns cycle from the sl_en pin (search bench,
+ss_cold, 1.08 V), which leaves the sequencer's launch about 0.7 ns. At 0.9 V the
+evaluate window is three cycles and the path has more than 4 ns. Meeting 0.8 ns on it
+would need a two-cycle fast window, which puts t_search near 3.8 ns against the
+specification's 3 ns (design review, finding 19), so the row stays on the pending list
+with its figure. The routed netlist runs at 0.9 V as transistors in the crossing runs.
+
+Worst-miss series stopped with a time step too small
+----------------------------------------------------
+
+The first long series of the worst-miss record bench (17 searches in the low range,
+ss_cold and sf_cold at 0.9 V) stopped at a precharge release with "timestep too small"
+on the supply's branch current, each time at another release as the edges were moved.
+With XSPICE built in, ngspice merges a time point into a breakpoint only within 10 times
+its least step (2e-21 s at a 20 ps step). The stimulus edges all sat on whole multiples
+of 50 ps, so the 20 ps steps laid from one breakpoint ran almost exactly onto the next.
+We take it that rounding left a time point just short of it, and that the supply
+current, which sums every capacitor's current, cannot converge in the step forced from
+there. Raising abstol to 100 pA only moved the stop to a later release. The source ramps
+are now 47.3 ps, so no gap between breakpoints is a whole number of steps, and both
+series run to the end. Breakpoints were also written with four significant digits at
+first, which merged the two corners of a ramp past 100 ns; they are now written to 0.1
+ps and checked to rise.
