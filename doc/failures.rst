@@ -485,14 +485,6 @@ The runs that show it, at sf_cold with vdd=0.99, temp=27 and range_fast=0:
   crossings, section Whole macro at 0.99 V, RANGE low), gave 0 errors and no stray
   pulse in 43.3 CPU-minutes.
 
-The path that sets the figure is the one that the fast window needs at 1.08 V and above:
-the core takes about 1.3 ns of the 2 ns cycle from the sl_en pin (search bench,
-ss_cold, 1.08 V), which leaves the sequencer's launch about 0.7 ns. At 0.9 V the
-evaluate window is three cycles and the path has more than 4 ns. Meeting 0.8 ns on it
-would need a two-cycle fast window, which puts t_search near 3.8 ns against the
-specification's 3 ns (design review, finding 19), so the row stays on the pending list
-with its figure. The routed netlist runs at 0.9 V as transistors in the crossing runs.
-
 Worst-miss series stopped with a time step too small
 ----------------------------------------------------
 

@@ -192,6 +192,7 @@ def macro_bench(split=False):
 # Stored words that the energy and standby benches start from. The benches'
 # master preloads the same words (tobra_tag_program.svh), so the two must agree.
 KEY = 0x0F0F
+SLOWEST = (0x0001, 0x0000)   # stored word and key of the slowest one-bit miss of entry 15
 START_WORDS = {
     "checkerboard": [0x5555 if entry % 2 else 0xAAAA for entry in range(ENTRIES)],
     "one_bit_miss": [KEY ^ (1 << entry) for entry in range(ENTRIES)],
@@ -236,7 +237,8 @@ def array_sequence():
     sequence = writes(0) + searches + writes(1) + searches
     sequence += [("write", 15, KEY), ("search", None, KEY)]
     sequence += [("search", None, KEY ^ (1 << bit)) for bit in range(BITS)]
-    return sequence + [("write", 0, KEY), ("search", None, KEY)]
+    sequence += [("write", 0, KEY), ("search", None, KEY)]
+    return sequence + [("write", 15, SLOWEST[0]), ("search", None, SLOWEST[0]), ("search", None, SLOWEST[1])]
 
 
 def part_cycles(sequence, first, end):

@@ -6,20 +6,20 @@ localparam int ArrayParts = 5;
 function automatic int part_first(input int part);
   case (part)
     1: return 0;
-    2: return 12;
+    2: return 11;
     3: return 24;
-    4: return 36;
-    5: return 46;
-    default: return 56;
+    4: return 37;
+    5: return 48;
+    default: return 59;
   endcase
 endfunction
 
 function automatic logic [15:0] part_start_word(input int part, input int entry);
   case (part)
     1: return {16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000} >> (16 * entry);
-    2: return {16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA} >> (16 * entry);
+    2: return {16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA} >> (16 * entry);
     3: return {16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555} >> (16 * entry);
-    4: return {16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555} >> (16 * entry);
+    4: return {16'h0F0F, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555} >> (16 * entry);
     5: return {16'h0F0F, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555, 16'hAAAA, 16'h5555} >> (16 * entry);
     default: return 16'h0000;
   endcase

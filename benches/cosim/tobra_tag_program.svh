@@ -251,6 +251,19 @@
     for (int k = 0; k < 16; k++) search(Key ^ (16'(1) << k));
     write_entry(0, Key);
     search(Key);
+
+    // SLOWEST ONE-BIT MISS
+    // Entry 15 holds 0x0001 and is searched for 0x0000 straight after a full
+    // match, so ML15 has stayed high since the last miss of bit 15. The miss
+    // is on SLB0, which in the critical-path netlist also fires the bit-0
+    // cells of the lumped entries and entries 14 and 0. Every other bit
+    // stores 0, so SLB rises there and couples most into ML, and the heavier
+    // middle node of the QB stack hangs on ML. The sense switches only once
+    // ML is down to about 0.2 VDD, so it waits for the charge that those
+    // middle nodes gather while ML stays high (doc/worst_miss.rst).
+    write_entry(15, 16'h0001);
+    search(16'h0001);
+    search(16'h0000);
   endtask
 
   // Every entry holds a one-bit miss of the key from the start. The measured
