@@ -260,7 +260,7 @@
     // stores 0, so SLB rises there and couples most into ML, and the heavier
     // middle node of the QB stack hangs on ML. The sense switches only once
     // ML is down to about 0.2 VDD, so it waits for the charge that those
-    // middle nodes gather while ML stays high (doc/worst_miss.rst).
+    // middle nodes gather while ML stays high (note "Slowest one-bit miss").
     write_entry(15, 16'h0001);
     search(16'h0001);
     search(16'h0000);
