@@ -13,7 +13,9 @@ vhigh high 0 {vdd}
 * CLK reaches the path through the clock-tree leaf of the search deck.
 vclock clk_leaf 0 pulse(0 {vdd} {1n-t_edge/2} {t_edge} {t_edge} {1n-t_edge} 2n)
 xclk_leaf clk clk_leaf vdd 0 sg13g2_buf_8
-vreset rst_n_seq 0 pwl(0 0 2n 0 {2n+t_edge} {vdd})
+* Reset is released well before the first sl_en edge, because its buffer
+* takes over 1 ns to lift the reset net at sf_cold, 0.9 V.
+vreset rst_n_seq 0 pwl(0 0 0.5n 0 {0.5n+t_edge} {vdd})
 xrst_n_stage rst_n rst_n_seq vdd 0 sg13g2_buf_1
 
 * NEXT STATES
@@ -131,8 +133,9 @@ xmatch13_load match13_seen match13 vdd 0 sg13g2_buf_1
 xmatch14_load match14_seen match14 vdd 0 sg13g2_buf_1
 xmatch15_load match15_seen match15 vdd 0 sg13g2_buf_1
 
-* The flops and latches start from their reset.
-.tran 20p 13n
+* The flops and latches start from their reset. The latches settle 1.5 ns
+* after the closing edge of 11 ns, which is late by the gate's own delay.
+.tran 20p 14n
 
 .control
 set xtrtol=7
