@@ -30,38 +30,32 @@ xstack_b high 0 0 0 high ml_b vdd 0 cam_cell
 .ic v(xstack_a.q)=0 v(xstack_a.qb)={vdd} v(xstack_b.q)={vdd} v(xstack_b.qb)=0
 
 * MATCHLINE CHARGE
-* A row storing 0x0F0F is searched for the same word, so every stack is off
-* and the charge drawn as ML falls is that of its capacitance. The fall takes
-* 0.5 ns, close to a real discharge, and the sense and keeper sit on it.
+* Every cell has its wordline high and both bitlines low, so Q and QB both
+* sit near ground and neither data device conducts. The charge drawn as ML
+* falls is then the line's own, and the stack nodes that matching cells give
+* back near the trip are taken in the sense deck. The fall takes 0.5 ns, and
+* the sense and keeper sit on it.
 vml_row ml_row 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
 xrow_sense high ml_row miss_row vdd 0 ml_sense
 xrow_load row_q row_q_n miss_row 0 high vdd 0 sg13g2_dlhr_1
 cwire_row miss_row 0 {c_wire_miss}
 croute_row miss_row 0 {c_route_miss15}
-xrow0  high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow1  high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow2  high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow3  high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow4  0 high 0 0 high ml_row vdd 0 cam_cell
-xrow5  0 high 0 0 high ml_row vdd 0 cam_cell
-xrow6  0 high 0 0 high ml_row vdd 0 cam_cell
-xrow7  0 high 0 0 high ml_row vdd 0 cam_cell
-xrow8  high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow9  high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow10 high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow11 high 0 0 high 0 ml_row vdd 0 cam_cell
-xrow12 0 high 0 0 high ml_row vdd 0 cam_cell
-xrow13 0 high 0 0 high ml_row vdd 0 cam_cell
-xrow14 0 high 0 0 high ml_row vdd 0 cam_cell
-xrow15 0 high 0 0 high ml_row vdd 0 cam_cell
-.ic v(xrow0.q)={vdd}  v(xrow1.q)={vdd}  v(xrow2.q)={vdd}  v(xrow3.q)={vdd}
-.ic v(xrow4.q)=0      v(xrow5.q)=0      v(xrow6.q)=0      v(xrow7.q)=0
-.ic v(xrow8.q)={vdd}  v(xrow9.q)={vdd}  v(xrow10.q)={vdd} v(xrow11.q)={vdd}
-.ic v(xrow12.q)=0     v(xrow13.q)=0     v(xrow14.q)=0     v(xrow15.q)=0
-.ic v(xrow0.qb)=0     v(xrow1.qb)=0     v(xrow2.qb)=0     v(xrow3.qb)=0
-.ic v(xrow4.qb)={vdd} v(xrow5.qb)={vdd} v(xrow6.qb)={vdd} v(xrow7.qb)={vdd}
-.ic v(xrow8.qb)=0     v(xrow9.qb)=0     v(xrow10.qb)=0    v(xrow11.qb)=0
-.ic v(xrow12.qb)={vdd} v(xrow13.qb)={vdd} v(xrow14.qb)={vdd} v(xrow15.qb)={vdd}
+xrow0  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow1  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow2  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow3  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow4  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow5  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow6  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow7  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow8  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow9  0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow10 0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow11 0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow12 0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow13 0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow14 0 0 high 0 0 ml_row vdd 0 cam_cell
+xrow15 0 0 high 0 0 ml_row vdd 0 cam_cell
 
 * SEARCHLINES
 * sl_en rises through the kit buffer that drives it in the sequencer, into

@@ -76,13 +76,13 @@ if [ "$parameters_only" != 1 ]; then
 fi
 
 # BLOCK RUNS
-# The sense delay is taken on a ramp as steep as the one-bit miss that the
-# first deck predicts, so it needs a second deck.
+# The sense delay and the stack nodes' charge are taken at the sense trip
+# that the first deck finds, so they need a second deck.
 loads=("$run/cell_loads.inc" "$root/benches/wire_loads.inc" "$stdcells" "$timing")
 deck "model block runs" benches/model_blocks.sp "${loads[@]}" > "$run/blocks.sp"
 simulate blocks
 python3 measure/model.py blocks "$run" --vdd "$SIGNOFF_VDD" > /dev/null
-deck "model sense ramp" benches/model_sense.sp "$run/sense_ramp.inc" "${loads[@]}" > "$run/sense.sp"
+deck "model sense and stack nodes" benches/model_sense.sp "$run/sense_levels.inc" "${loads[@]}" > "$run/sense.sp"
 simulate sense
 python3 measure/model.py sense "$run" --vdd "$SIGNOFF_VDD" > /dev/null
 

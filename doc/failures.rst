@@ -438,3 +438,133 @@ ss_cold, 1.08 V, or from a two-cycle fast window, which puts t_search near 3.8 n
 review, finding 19). Neither is taken. At 0.9 V the evaluate window is three cycles and
 the path has more than 4 ns, and the routed netlist runs at 0.9 V as transistors in the
 crossing runs. The row stands unmet with its three attempts.
+
+Timing-path deck stopped at sf_cold, 0.9 V
+------------------------------------------
+
+The search bench's timing-path deck released reset at 2 ns, 1.1 ns before the first
+sl_en edge. At sf_cold, 0.9 V its buf_1 took longer than that to lift the reset net
+(0.75 V at the edge), so the sl_en flop stayed reset and the bench stopped with "sl_en
+does not follow". The run also ended 1.46 ns after the last closing edge, where the
+latches are given 1.5 ns to settle. Reset is now released at 0.5 ns and the run goes to
+14 ns.
+
+Model evaluation fast near the sense trip
+-----------------------------------------
+
+The model was fast in t_evaluate at every point, most at 0.9 V and at sf_cold. In the
+search bench at sf_cold, 0.9 V (`signoff sim signoff/tobra_tag.toml search --corner
+sf_cold --at vdd=0.9`) the slowest one-bit miss (bit 0) took 1.284 ns on the
+transistors against 1.208 ns in the model, 5.9%. Figures not printed by the bench come
+from its waveforms or from short decks run by hand beside its block runs, which were not
+kept. We split the miss at the searchline's 90% point, at ML falling back through VDD and
+at the sense trip (0.283 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Transistors
+     - Model before
+     - Model after
+   * - SL 50% to 90%
+     - 0.130 ns
+     - 0.115 ns
+     - 0.115 ns
+   * - SL 90% to ML back through VDD
+     - 0.043 ns
+     - none
+     - 0.043 ns
+   * - ML from VDD to the trip
+     - 0.936 ns
+     - 0.876 ns
+     - 0.942 ns
+   * - Trip to MISS at half swing
+     - 0.175 ns
+     - 0.217 ns
+     - 0.187 ns
+   * - t_evaluate
+     - 1.284 ns
+     - 1.208 ns
+     - 1.287 ns
+
+The sense delay was not short but 0.04 ns long. ML followed the model's predicted fall to
+within 15 ps down to 0.40 V, and then took 0.28 ns for the last 0.12 V to the trip against
+0.19 ns. The old sense deck driven with the transistor run's ML waveform gives 0.183 ns,
+so the sense itself was right and the predicted ramp was too steep at the trip.
+
+The missing charge is that of the matching cells' stack nodes. Each matching cell keeps
+one stack node on ML through its data device. While ML is precharged the node charges
+through that device below threshold, at sf_cold, 0.9 V to 0.46 V after 2 ns, 0.50 V after
+12 ns and 0.61 V after 1 us, about 55 mV for every tenfold time. It gives the charge back
+only once ML is a threshold below the data device's gate, here between 0.35 and 0.28 V,
+just above the trip. On a one-bit miss after 10 ns of precharge the 15 nodes return
+2.3 fC above the trip, 0.11 ns at 20.5 uA. The block deck's 0.5 ns ramp crossed that
+region about six times faster than a one-bit miss, so its data devices lagged and it saw
+only part of the charge (43.6 fF at the trip, against 64 fF on a one-bit miss and 31 fF
+for the line alone), and Simpson's rule on three levels could not follow the bump in any
+case. The test sequence searches bit 0 56 ns after entry 15's line was last restored and
+every other bit after 12.5 ns, which is why bit 0 is the slowest.
+
+A second term was missing as well. The 16 rising searchlines couple about 1.3 fC into ML
+(0.09 fF a line in the extracted cell) and lift it 43 mV over VDD. At sf_cold, 0.9 V the
+stack takes 0.043 ns after its line's 90% point to bring ML back to VDD. At tt, 0.9 V it
+conducts earlier and takes 0.006 ns.
+
+The block runs now take the line and the stack nodes apart. The block deck's matchline
+row holds every data device off (wordline high, both bitlines low), so its three
+capacitances are the line's own. The sense deck searches two rows for a one-bit miss,
+after 10 and 100 ns of precharge. From them it takes the charge that the 15 matching cells
+give ML above the trip, less the same cells' charge as a line alone
+(q_stack_nodes_10ns_fc, q_stack_nodes_100ns_fc), the kick (t_kick_ns, SL at 90% to ML back
+through VDD) and the sense delay on that discharge (t_sense_ns). The model adds the kick
+and q_nodes / (I_stack - I_keeper at the trip), with the charge interpolated in the log of
+the time since the line's precharge began.
+
+After the change the search bench was run at four points (`signoff sim` of the search
+bench of signoff/tobra_tag.toml with patience = 2, since its transistor run alone takes
+14.5 of the bench's 15 minutes). Before it, the bench ran at sf_cold and tt, 0.9 V, and at
+1.08 V the earlier block runs and model were run by hand on the transistor waveforms of
+the later runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDD
+     - t_evaluate transistors
+     - Model before
+     - Model after
+     - error_pct before
+     - error_pct after
+   * - sf_cold, 0.9 V
+     - 1.284 ns
+     - 1.208 ns
+     - 1.287 ns
+     - 5.9%
+     - 0.7%
+   * - tt, 0.9 V
+     - 1.116 ns
+     - 1.075 ns
+     - 1.116 ns
+     - 3.6%
+     - 0.7%
+   * - ss_cold, 1.08 V
+     - 0.838 ns
+     - 0.814 ns
+     - 0.820 ns
+     - 2.8%
+     - 2.2%
+   * - sf_cold, 1.08 V
+     - 0.670 ns
+     - 0.632 ns
+     - 0.642 ns
+     - 5.6%
+     - 4.1%
+
+At 1.08 V the trip is higher (0.44 V at sf_cold) and the stack nodes give back less above
+it (1.45 fC after 10 ns), so most of what is left is the searchline edge. From half swing
+to 90% it takes 0.101 ns on bit 0 of the transistor run at sf_cold, 1.08 V against
+0.079 ns in the block run, and 0.129 against 0.098 ns at ss_cold, 1.08 V. Part of that is
+load: 16 cells whose stacks turn on slowed the edge by 0.013 ns at ss_cold, 1.08 V against
+the block deck's port loads, which are taken with the data device off. Part is that the
+critical-path run samples the searchlines only every 60 to 85 ps across their edge.

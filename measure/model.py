@@ -5,6 +5,7 @@ from waveform import MeasureError, Parser, crossings, figure, read_table, run
 
 NANOSECOND = 1e-9
 FEMTOFARAD = 1e-15
+FEMTOCOULOMB = 1e-15
 MICROAMPERE = 1e-6
 ENTRIES = 16
 BITS = 16
@@ -55,6 +56,15 @@ def at_level(voltage, values, level, what):
     return float(np.interp(level, voltage[order], values[order]))
 
 
+def integral(time, values, start, stop):
+    # Trapezoidal, with the ends interpolated between samples
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the integration window lies outside the run")
+    total = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    ends = np.interp([start, stop], time, total)
+    return ends[1] - ends[0]
+
+
 # BLOCK PARAMETERS
 # Source currents flow into the positive node, so a stack that pulls the
 # matchline down draws a negative current and the keeper a positive one.
@@ -83,12 +93,8 @@ def slow_parameters(path, vdd):
         # The weaker stack sets the slowest one-bit miss.
         values[f"i_stack_{name}_ua"] = min(stack_a, stack_b) / MICROAMPERE
         values[f"i_keeper_{name}_ua"] = keeper / MICROAMPERE
-    curves = {"keeper": (columns["v(ml_sense)"][start], columns["i(vml_sense)"][start]),
-              "stack": (columns["v(ml_a)"][start], np.minimum(-columns["i(vml_a)"][start],
-                                                              np.interp(columns["v(ml_a)"][start][::-1],
-                                                                        columns["v(ml_b)"][start][::-1],
-                                                                        -columns["i(vml_b)"][start][::-1])[::-1]))}
-    return values, curves
+    keeper = (columns["v(ml_sense)"][start], columns["i(vml_sense)"][start])
+    return values, keeper
 
 
 def curve_at(curve, levels):
@@ -96,7 +102,7 @@ def curve_at(curve, levels):
     return np.interp(levels, curve[0][order], curve[1][order])
 
 
-def fast_parameters(path, vdd, trip, curves):
+def fast_parameters(path, vdd, trip, keeper_curve):
     names = ["v(ml_row)", "v(miss_row)", "i(vml_row)", "v(sl_en)", "v(sl0)", "v(slb1)", "v(wl_en_seq)",
              "v(wl0)", "v(pre_n_seq)", "v(miss_pre0)", "v(wl_write_line)", "v(xwrite_cell.q)",
              "v(xwrite_cell.qb)", "v(xboost_cell.q)", "v(xboost_cell.qb)"]
@@ -124,15 +130,14 @@ def fast_parameters(path, vdd, trip, curves):
     values["t_precharge_ns"] = delay(time, c["v(pre_n_seq)"], c["v(miss_pre0)"], half, "fall", "fall",
                                      "the precharge") / NANOSECOND
 
-    # Matchline charge, less what the keeper carried, against ML. Below
-    # VDD less a threshold the data devices of the matching cells turn on and
-    # their stack nodes join the line, so the capacitance grows as ML falls,
-    # and it is taken at the three levels of the discharge integral.
+    # Matchline charge, less what the keeper carried, against ML. No data
+    # device of the row conducts, so this is the line's own capacitance, and
+    # the stack nodes that join it near the trip are taken in the sense deck.
     line = c["v(ml_row)"]
     begin = first_crossing(time, line, vdd - 1e-3, "fall", "the row matchline")
     end = first_crossing(time, line, 0.1 * vdd, "fall", "the row matchline")
     inside = (time >= begin) & (time <= end)
-    keeper = curve_at(curves["keeper"], line[inside])
+    keeper = curve_at(keeper_curve, line[inside])
     current = c["i(vml_row)"][inside] - keeper
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time[inside]) * (current[1:] + current[:-1]) / 2)])
     falling = line[inside][::-1]
@@ -150,19 +155,6 @@ def fast_parameters(path, vdd, trip, curves):
         if capacitance <= 0:
             raise MeasureError(f"the row matchline shows no capacitance at {level:.4g} V")
         values[f"c_matchline_{name}_ff"] = capacitance / FEMTOFARAD
-
-    # One-bit-miss discharge below VDD, dt = dq / (I_stack - I_keeper), for
-    # the sense deck
-    # A keeper that holds the line leaves the stack's own fall to time the
-    # sense on, which the model never uses, since no such line trips.
-    levels = np.linspace(vdd - 1e-3, 0.15 * vdd, 60)
-    charges = np.array([charge_at(level) for level in levels])
-    net = curve_at(curves["stack"], levels) - curve_at(curves["keeper"], levels)
-    if np.any(net <= 0):
-        net = curve_at(curves["stack"], levels)
-    middle = (net[1:] + net[:-1]) / 2
-    times = np.concatenate([[0.0], np.cumsum(np.diff(charges) / middle)])
-    values["discharge"] = (times, levels)
 
     for name, cell in (("t_write_ns", "xwrite_cell"), ("t_write_boost_ns", "xboost_cell")):
         values[name] = delay(time, c["v(wl_write_line)"], c[f"v({cell}.q)"] - c[f"v({cell}.qb)"] + half, half,
@@ -256,6 +248,63 @@ def capture_boundary(path, vdd, start, step):
     return gate_fall, crossing[0], crossing[1], start + (count - 1) * step, start + count * step
 
 
+# SENSE DECK
+# Two rows of the sense deck are one-bit misses, searched after 10 and 100 ns
+# of precharge, and a third holds the same 15 cells as their lines alone. The
+# kick and the sense delay come from the first row.
+
+HOLDS_NS = (10.0, 100.0)
+STACK_NODES = tuple(f"q_stack_nodes_{hold:g}ns_fc" for hold in HOLDS_NS)
+
+
+def row_miss(path, vdd, trip, row):
+    # Returns, in ns, the time from the missed searchline at 90% to ML falling
+    # back through VDD and the sense delay (ML through the trip to MISS at
+    # half swing), and the charge that the row's matching cells gave the line
+    # from VDD to the trip.
+    names = [f"v(ml_{row})", f"v(miss_{row})", f"i(vmatch_{row})", "v(slb0)"]
+    time, c = read_columns(path, names)
+    line = c[f"v(ml_{row})"]
+    edge = first_crossing(time, c["v(slb0)"], vdd / 2, "rise", "the missed searchline")
+    upper = after(crossings(time, c["v(slb0)"], 0.9 * vdd, "rise"), edge, "the missed searchline at 90%")
+    trip_time = after(crossings(time, line, trip, "fall"), edge, f"the {row} row's fall through the trip")
+    left = crossings(time, line, vdd - 1e-3, "fall")
+    left = left[(left > edge) & (left < trip_time)]
+    if not left.size:
+        raise MeasureError(f"the {row} row's ML never falls from VDD after the searchline edge")
+    sense = after(crossings(time, c[f"v(miss_{row})"], vdd / 2, "rise"), trip_time, f"the {row} row's sense output")
+    # The matching cells reach ML through a source of their own, whose
+    # current flows into them.
+    charge = -integral(time, c[f"i(vmatch_{row})"], left[-1], trip_time)
+    return (left[-1] - upper) / NANOSECOND, (sense - trip_time) / NANOSECOND, charge
+
+
+def line_charge(path, vdd, trip):
+    time, c = read_columns(path, ["v(ml_line)", "i(vml_line)"])
+    begin = first_crossing(time, c["v(ml_line)"], vdd - 1e-3, "fall", "the line row")
+    end = first_crossing(time, c["v(ml_line)"], trip, "fall", "the line row")
+    charge = integral(time, c["i(vml_line)"], begin, end)
+    if charge <= 0:
+        raise MeasureError("the line row gives no charge as ML falls")
+    return charge
+
+
+def sense_parameters(folder, vdd, trip):
+    # The stack nodes' charge is what the matching cells gave the line above
+    # the trip beyond the line's own.
+    own = line_charge(f"{folder}/sense_line.txt", vdd, trip)
+    values = {}
+    for name, row in zip(STACK_NODES, ("short", "long")):
+        kick_ns, sense_ns, charge = row_miss(f"{folder}/sense_{row}.txt", vdd, trip, row)
+        if row == "short":
+            values["t_kick_ns"] = kick_ns
+            values["t_sense_ns"] = sense_ns
+        values[name] = (charge - own) / FEMTOCOULOMB
+    return values
+
+
+# TERMS OF t_evaluate
+
 LEVELS = ("high", "mid", "trip")
 
 
@@ -278,20 +327,35 @@ def trip_slope(values):
     return net_current(values, "trip") / values["c_matchline_trip_ff"]
 
 
-def sense_delay(path, vdd, trip):
-    time, c = read_columns(path, ["v(ml_ramp)", "v(miss_ramp)"])
-    begin = first_crossing(time, c["v(ml_ramp)"], trip, "fall", "the sense ramp")
-    later = crossings(time, c["v(miss_ramp)"], vdd / 2, "rise")
-    if not later.size:
-        raise MeasureError("the sense output never rises on the ramp")
-    return (later[0] - begin) / NANOSECOND
+def stack_node_charge(values, hold_ns, stacks=1):
+    # The stack nodes charge on a logarithmic tail while the line is
+    # precharged, so their charge is interpolated in the log of the hold,
+    # which is held within a decade beyond the block runs' holds. Each of the
+    # matching cells has one.
+    short, long = (values[name] for name in STACK_NODES)
+    hold = min(max(hold_ns, HOLDS_NS[0] / 10), HOLDS_NS[1] * 10)
+    share = np.log(hold / HOLDS_NS[0]) / np.log(HOLDS_NS[1] / HOLDS_NS[0])
+    return max(short + share * (long - short), 0.0) * (BITS - stacks) / (BITS - 1)
+
+
+def stack_nodes_ns(values, hold_ns, stacks=1):
+    # They give it back as ML nears the trip.
+    return stack_node_charge(values, hold_ns, stacks) / net_current(values, "trip", stacks)
+
+
+def evaluate_ns(values, hold_ns, stacks=1, nodes=True):
+    # Searchline edge at half swing to MISS at half swing, as the core model
+    # times it. nodes=False leaves the stack nodes out.
+    total = values["t_stack_on_ns"] + values["t_kick_ns"] + discharge_ns(values, stacks) + values["t_sense_ns"]
+    return total + (stack_nodes_ns(values, hold_ns, stacks) if nodes else 0.0)
 
 
 CORE = ["vdd_v", "t_wordline_ns", "t_searchline_ns", "t_stack_on_ns", "t_precharge_ns",
         "c_matchline_high_ff", "c_matchline_mid_ff", "c_matchline_trip_ff",
         "i_stack_high_ua", "i_stack_mid_ua", "i_stack_trip_ua",
         "i_keeper_high_ua", "i_keeper_mid_ua", "i_keeper_trip_ua",
-        "v_trip_v", "t_sense_ns", "t_write_ns", "t_write_boost_ns"]
+        "v_trip_v", "t_sense_ns", "t_write_ns", "t_write_boost_ns",
+        "t_kick_ns", *STACK_NODES]
 TIMING = ["t_clock_sl_en_ns", "t_clock_valid_ns", "t_clock_gate_open_ns", "t_clock_gate_close_ns",
           "t_gate_match_ns", "t_miss_match_ns", "t_match_setup_ns", "t_clock_leaf_ns"]
 ORDER = CORE + TIMING
@@ -419,14 +483,11 @@ def error_pct(model, transistor):
 # COMMANDS
 
 def parameters_command(options):
-    values, curves = slow_parameters(f"{options.folder}/blocks_slow.txt", options.vdd)
-    values.update(fast_parameters(f"{options.folder}/blocks_fast.txt", options.vdd, values["v_trip_v"], curves))
+    values, keeper = slow_parameters(f"{options.folder}/blocks_slow.txt", options.vdd)
+    values.update(fast_parameters(f"{options.folder}/blocks_fast.txt", options.vdd, values["v_trip_v"], keeper))
     values["vdd_v"] = options.vdd
-    times, levels = values.pop("discharge")
-    points = " ".join(f"{1e-9 + time:.6g} {level:.5g}" for time, level in zip(times, levels))
-    with open(f"{options.folder}/sense_ramp.inc", "w") as handle:
-        handle.write(f"vml ml_ramp 0 pwl(0 {options.vdd:.5g} {points})\n")
-        handle.write(f".param t_ramp={times[-1]:.6g}\n")
+    with open(f"{options.folder}/sense_levels.inc", "w") as handle:
+        handle.write(f".param v_trip={values['v_trip_v']:.6g}\n")
     return values
 
 
@@ -471,7 +532,8 @@ def main(arguments):
     blocks = commands.add_parser("blocks", help="block parameters from the first block deck")
     blocks.add_argument("folder")
     blocks.add_argument("--vdd", type=float, required=True)
-    sense = commands.add_parser("sense", help="sense delay from the sense deck, added to the block parameters")
+    sense = commands.add_parser("sense", help="kick, sense delay and stack-node charge from the sense deck, "
+                                "added to the block parameters")
     sense.add_argument("folder")
     sense.add_argument("--vdd", type=float, required=True)
     capture = commands.add_parser("capture", help="last miss that the MATCH latches capture, from a timing deck")
@@ -509,8 +571,9 @@ def main(arguments):
             return ["model.py: the keeper holds a one-bit miss at these parameters"]
 
     if options.command == "sense":
-        values = read_parameters(f"{options.folder}/blocks.txt", required=[name for name in CORE if name != "t_sense_ns"])
-        values["t_sense_ns"] = sense_delay(f"{options.folder}/sense_ramp.txt", options.vdd, values["v_trip_v"])
+        sensed = ["t_kick_ns", "t_sense_ns", *STACK_NODES]
+        values = read_parameters(f"{options.folder}/blocks.txt", required=[name for name in CORE if name not in sensed])
+        values.update(sense_parameters(options.folder, options.vdd, values["v_trip_v"]))
         write_parameters(f"{options.folder}/blocks.txt", values, CORE)
         return [figure(name, values[name]) for name in CORE if name != "vdd_v"]
 

@@ -41,14 +41,15 @@ module tobra_tag_core #(
   // PARAMETER SETS
   // One set for each characterised supply, all of one corner and temperature.
   // Between two sets every figure is interpolated linearly in the supply.
-  localparam int Figures = 25;
+  localparam int Figures = 28;
   localparam int VddV = 0, TWordline = 1, TSearchline = 2, TStackOn = 3, TPrecharge = 4,
                  CHigh = 5, CMid = 6, CTrip = 7,
                  IStackHigh = 8, IStackMid = 9, IStackTrip = 10,
                  IKeeperHigh = 11, IKeeperMid = 12, IKeeperTrip = 13,
                  VTrip = 14, TSense = 15, TWrite = 16, TWriteBoost = 17,
                  TClockSlEn = 18, TClockValid = 19, TClockGateOpen = 20, TClockGateClose = 21,
-                 TGateMatch = 22, TMissMatch = 23, TMatchSetup = 24;
+                 TGateMatch = 22, TMissMatch = 23, TMatchSetup = 24,
+                 TKick = 25, QNodesShort = 26, QNodesLong = 27;
 
   function automatic int figure_index(input logic [8*24-1:0] name);
     case (name)
@@ -67,9 +68,12 @@ module tobra_tag_core #(
       "i_keeper_mid_ua":  return IKeeperMid;
       "i_keeper_trip_ua": return IKeeperTrip;
       "v_trip_v":         return VTrip;          // ML at which miss crosses half swing
-      "t_sense_ns":       return TSense;         // ML through the trip to miss at half swing
+      "t_sense_ns":       return TSense;         // ML through the trip to miss at half swing, on a one-bit miss
       "t_write_ns":       return TWrite;         // WL at half swing to the cell flipped
       "t_write_boost_ns": return TWriteBoost;    // the same on the boosted bitline
+      "t_kick_ns":        return TKick;          // SL at 90% to ML back through VDD, on a one-bit miss
+      "q_stack_nodes_10ns_fc":  return QNodesShort;  // charge the 15 matching cells' stack nodes give
+      "q_stack_nodes_100ns_fc": return QNodesLong;   // ML above the trip, after 10 and 100 ns of precharge
       // Block run of the routed timing path, never the Liberty
       "t_clock_sl_en_ns":      return TClockSlEn;       // CLK pin to sl_en at the core pin
       "t_clock_valid_ns":      return TClockValid;      // CLK pin to the VALID port
@@ -88,10 +92,13 @@ module tobra_tag_core #(
 
   // A missing figure reads as -1e9. No figure may be negative but the
   // keeper currents, which read a little below zero where the keeper is off,
-  // and the capture setup, which a latch may meet with a miss that comes a
-  // little after its gate starts to fall.
+  // the stack-node charges, which do the same where the nodes give nothing
+  // back above the trip, the kick, where ML leaves VDD before its searchline
+  // reaches 90%, and the capture setup, which a latch may meet with a miss
+  // that comes a little after its gate starts to fall.
   function automatic real least_value(input int figure);
     if (figure == IKeeperHigh || figure == IKeeperMid || figure == IKeeperTrip) return -1.0;
+    if (figure == QNodesShort || figure == QNodesLong || figure == TKick) return -1.0;
     if (figure == TMatchSetup) return -2.0;
     return 0.0;
   endfunction
@@ -158,8 +165,10 @@ module tobra_tag_core #(
   // MATCHLINE DISCHARGE
   // ML falls from VDD to the trip under the current of its mismatched stacks
   // less the keeper's, t = integral of C_ML(V) dV / (n I_stack(V) - I_keeper(V)),
-  // by Simpson's rule on the three characterised levels. The discharge starts
-  // once the searchline is near VDD and ends in the sense delay. A line whose
+  // by Simpson's rule on the three characterised levels of the line's own
+  // capacitance. The discharge starts once the searchline is near VDD and
+  // the stack has taken off the charge that the 16 rising searchlines
+  // coupled into ML (the kick), and ends in the sense delay. A line whose
   // keeper wins at any level never trips, and returns a negative time.
   function automatic real discharge_ns(input int stacks);
     real swing, net_high, net_mid, net_trip;
@@ -172,10 +181,30 @@ module tobra_tag_core #(
     return swing / 6.0 * (p[CHigh] / net_high + 4.0 * p[CMid] / net_mid + p[CTrip] / net_trip);
   endfunction
 
-  function automatic real evaluate_ns(input int stacks);
+  // Every matching cell keeps one stack node on ML through its data device.
+  // While the line is precharged the node charges on a logarithmic tail,
+  // and it gives the charge back once ML is a threshold below VDD, near the
+  // trip. The charge is interpolated in the log of the time since the
+  // precharge began, held within a decade beyond the block runs' 10 and
+  // 100 ns.
+  localparam real HoldShort = 10.0;
+  localparam real HoldLong  = 100.0;
+
+  function automatic real stack_nodes_ns(input int stacks, input real precharged);
+    real held, charge;
+    held = precharged;
+    if (held < HoldShort / 10.0) held = HoldShort / 10.0;
+    if (held > HoldLong * 10.0)  held = HoldLong * 10.0;
+    charge = p[QNodesShort] + (p[QNodesLong] - p[QNodesShort]) * $ln(held / HoldShort) / $ln(HoldLong / HoldShort);
+    if (charge < 0.0) charge = 0.0;
+    return charge * (Bits - stacks) / (Bits - 1) / (stacks * p[IStackTrip] - p[IKeeperTrip]);
+  endfunction
+
+  function automatic real evaluate_ns(input int stacks, input real precharged);
     real discharge;
     discharge = discharge_ns(stacks);
-    return (discharge < 0) ? -1.0 : p[TStackOn] + discharge + p[TSense];
+    if (discharge < 0) return -1.0;
+    return p[TStackOn] + p[TKick] + discharge + stack_nodes_ns(stacks, precharged) + p[TSense];
   endfunction
 
   // OPERATING RULES
@@ -287,15 +316,23 @@ module tobra_tag_core #(
   logic [Entries-1:0] discharged;
   logic               precharging;
   int                 sense_token [Entries];
+  real                precharge_began [Entries];   // after the line's last discharge, for its stack nodes
 
   initial begin
     miss        = '0;
     discharged  = '0;
     precharging = 1'b1;
-    for (int e = 0; e < Entries; e++) sense_token[e] = 0;
+    for (int e = 0; e < Entries; e++) begin
+      sense_token[e]     = 0;
+      precharge_began[e] = 0.0;
+    end
   end
 
   always @(pre_n) precharging <= #(hold(p[TPrecharge])) !pre_n;
+
+  always @(negedge pre_n)
+    for (int e = 0; e < Entries; e++)
+      if (discharged[e]) precharge_began[e] = $realtime;
 
   always @(precharging) begin
     if (precharging !== 1'b0) begin
@@ -341,7 +378,7 @@ module tobra_tag_core #(
           miss[e] = 1'bx;
         end else if (stacks > 0) begin
           discharged[e] = 1'b1;
-          fire(e, evaluate_ns(stacks));
+          fire(e, evaluate_ns(stacks, $realtime - precharge_began[e]));
         end
       end else if (sl_on !== 1'b1 && sl_on !== 1'b0) begin
         sense_token[e]++;

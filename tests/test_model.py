@@ -13,6 +13,7 @@ import model  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "measure", "model.py")
+CASE_SF_COLD = os.path.join(ROOT, "tests", "cases", "evaluate_sf_cold_0v9.txt")
 VDD = 1.2
 
 
@@ -71,14 +72,18 @@ class SlowParameters(unittest.TestCase):
                 model.slow_parameters(path, VDD)
 
 
+def core_values(**changes):
+    values = {"vdd_v": 1.2, "v_trip_v": 0.6,
+              "c_matchline_high_ff": 30.0, "c_matchline_mid_ff": 30.0, "c_matchline_trip_ff": 30.0,
+              "i_stack_high_ua": 20.0, "i_stack_mid_ua": 20.0, "i_stack_trip_ua": 20.0,
+              "i_keeper_high_ua": 2.0, "i_keeper_mid_ua": 2.0, "i_keeper_trip_ua": 2.0}
+    values.update(changes)
+    return values
+
+
 class Discharge(unittest.TestCase):
     def values(self, **changes):
-        values = {"vdd_v": 1.2, "v_trip_v": 0.6,
-                  "c_matchline_high_ff": 30.0, "c_matchline_mid_ff": 30.0, "c_matchline_trip_ff": 30.0,
-                  "i_stack_high_ua": 20.0, "i_stack_mid_ua": 20.0, "i_stack_trip_ua": 20.0,
-                  "i_keeper_high_ua": 2.0, "i_keeper_mid_ua": 2.0, "i_keeper_trip_ua": 2.0}
-        values.update(changes)
-        return values
+        return core_values(**changes)
 
     def test_constant_currents(self):
         # 30 fF over 0.6 V at 18 uA is 1 ns
@@ -96,6 +101,128 @@ class Discharge(unittest.TestCase):
     def test_keeper_that_wins_fails(self):
         with self.assertRaises(MeasureError):
             model.discharge_ns(self.values(i_keeper_trip_ua=25.0))
+
+
+class Integral(unittest.TestCase):
+    def test_ends_between_samples(self):
+        time = np.linspace(0, 1e-9, 11)
+        self.assertAlmostEqual(model.integral(time, np.full(11, 2e-6), 0.25e-9, 0.75e-9), 1e-15, delta=1e-20)
+
+    def test_window_outside_the_run_fails(self):
+        time = np.linspace(0, 1e-9, 11)
+        with self.assertRaises(MeasureError):
+            model.integral(time, np.ones(11), 0.5e-9, 2e-9)
+
+
+TRIP = 0.5
+
+
+def sense_tables(folder, sense_delay=0.15e-9, nodes=(2e-15, 3e-15), miss_first=False):
+    # The line row's 15 cells hold 25 fF and fall in 0.5 ns from 2 ns. Each
+    # one-bit-miss row rises 20 mV over VDD as its searchline rises at 100 ns,
+    # then falls at 1.2 V/ns from 100.2 ns. Its matching cells give it their
+    # 25 fF and, between 0.7 and 0.6 V, the stack nodes' charge.
+    time = np.linspace(0, 4e-9, 4001)
+    line = np.clip(VDD - (time - 2e-9) * VDD / 0.5e-9, 0, VDD)
+    current = np.where((time > 2e-9) & (time < 2.5e-9), 25e-15 * VDD / 0.5e-9, 0.0)
+    write_table(folder, "sense_line.txt", {"time": time, "v(ml_line)": line, "i(vml_line)": current})
+    time = np.linspace(99e-9, 102e-9, 30001)
+    slope = 1.2e9
+    searchline = np.clip((time - 99.95e-9) / 0.1e-9, 0, 1) * VDD
+    kick = 0.02 * np.clip((time - 100e-9) / 0.1e-9, 0, 1)
+    level = np.where(time < 100.2e-9, VDD + kick, VDD + 0.02 - (time - 100.2e-9) * slope)
+    level = np.clip(level, 0, None)
+    trip_time = 100.2e-9 + (VDD + 0.02 - TRIP) / slope
+    miss_time = trip_time - sense_delay if miss_first else trip_time + sense_delay
+    falling = (time > 100.2e-9) & (level > 0)
+    for row, charge in zip(("short", "long"), nodes):
+        knee = falling & (level < 0.7) & (level > 0.6)
+        current = -np.where(falling, 25e-15 * slope, 0.0) - np.where(knee, charge * slope / 0.1, 0.0)
+        write_table(folder, f"sense_{row}.txt", {
+            "time": time, f"v(ml_{row})": level, f"v(miss_{row})": np.where(time > miss_time, VDD, 0.0),
+            f"i(vmatch_{row})": current, "v(sl_en)": searchline, "v(slb0)": searchline})
+
+
+class SenseDeck(unittest.TestCase):
+    def test_sense_delay_and_stack_nodes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sense_tables(folder)
+            values = model.sense_parameters(folder, VDD, TRIP)
+        # the searchline at 90% at 100.04 ns, ML back through VDD at 100.2175 ns
+        self.assertAlmostEqual(values["t_kick_ns"], 0.1775, delta=0.002)
+        self.assertAlmostEqual(values["t_sense_ns"], 0.15, delta=0.002)
+        self.assertAlmostEqual(values["q_stack_nodes_10ns_fc"], 2.0, delta=0.02)
+        self.assertAlmostEqual(values["q_stack_nodes_100ns_fc"], 3.0, delta=0.02)
+
+    def test_rows_in_either_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sense_tables(folder, nodes=(3e-15, 2e-15))
+            values = model.sense_parameters(folder, VDD, TRIP)
+        self.assertAlmostEqual(values["q_stack_nodes_10ns_fc"], 3.0, delta=0.02)
+        self.assertAlmostEqual(values["q_stack_nodes_100ns_fc"], 2.0, delta=0.02)
+
+    def test_miss_before_the_trip_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sense_tables(folder, miss_first=True)
+            with self.assertRaises(MeasureError):
+                model.sense_parameters(folder, VDD, TRIP)
+
+    def test_missing_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sense_tables(folder)
+            os.remove(os.path.join(folder, "sense_long.txt"))
+            with self.assertRaises(MeasureError):
+                model.sense_parameters(folder, VDD, TRIP)
+
+
+class Evaluate(unittest.TestCase):
+    def values(self):
+        return core_values(t_stack_on_ns=0.1, t_kick_ns=0.05, t_sense_ns=0.2,
+                           q_stack_nodes_10ns_fc=1.8, q_stack_nodes_100ns_fc=3.6)
+
+    def test_stack_nodes_in_the_log_of_the_hold(self):
+        values = self.values()
+        self.assertAlmostEqual(model.stack_node_charge(values, 10.0), 1.8, places=6)
+        self.assertAlmostEqual(model.stack_node_charge(values, 100.0), 3.6, places=6)
+        self.assertAlmostEqual(model.stack_node_charge(values, np.sqrt(1000.0)), 2.7, places=6)
+        # held a decade beyond the block runs, and never below zero
+        self.assertAlmostEqual(model.stack_node_charge(values, 1e5), 5.4, places=6)
+        self.assertAlmostEqual(model.stack_node_charge(values, 1e-3), 0.0, places=6)
+
+    def test_fewer_matching_cells_hold_less(self):
+        self.assertAlmostEqual(model.stack_node_charge(self.values(), 10.0, stacks=4), 1.8 * 12 / 15, places=6)
+
+    def test_terms_add_up(self):
+        # 1.8 fC at 18 uA is 0.1 ns, on top of 0.1 + 0.05 + 1.0 + 0.2 ns
+        values = self.values()
+        self.assertAlmostEqual(model.evaluate_ns(values, 10.0), 1.45, places=6)
+        self.assertAlmostEqual(model.evaluate_ns(values, 10.0, nodes=False), 1.35, places=6)
+
+
+class RecordedSfCold(unittest.TestCase):
+    # Block-run figures of the search bench at sf_cold, 0.9 V, with the
+    # slowest one-bit miss of the same run on the transistors and in the model
+    def setUp(self):
+        self.values = model.read_parameters(CASE_SF_COLD, required=model.CORE + [
+            "precharged_ns", "t_evaluate_ns", "t_evaluate_model_ns"])
+        self.precharged = self.values["precharged_ns"]
+
+    def test_stack_nodes_term(self):
+        # 2.314 + (2.916 - 2.314) log10(56.53 / 10) = 2.767 fC, at 21.97 - 1.50 uA
+        self.assertAlmostEqual(model.stack_node_charge(self.values, self.precharged), 2.767, delta=0.002)
+        self.assertAlmostEqual(model.stack_nodes_ns(self.values, self.precharged), 0.1352, delta=0.0005)
+
+    def test_within_five_percent_only_with_the_stack_nodes(self):
+        transistors = self.values["t_evaluate_ns"]
+        with_nodes = model.evaluate_ns(self.values, self.precharged)
+        without = model.evaluate_ns(self.values, self.precharged, nodes=False)
+        self.assertLess(model.error_pct(with_nodes, transistors), 5.0)
+        self.assertGreater(model.error_pct(without, transistors), 5.0)
+        self.assertLess(without, transistors)
+
+    def test_same_as_the_model_run(self):
+        self.assertAlmostEqual(model.evaluate_ns(self.values, self.precharged), self.values["t_evaluate_model_ns"],
+                               delta=0.001)
 
 
 class Delays(unittest.TestCase):

@@ -9,6 +9,14 @@ stop in the middle of a row, which the measurement code must refuse.
 `tools/model_parameters.sh`, which runs the model bench's block runs alone, and no figure
 of the logic bench is tuned to it.
 
+`evaluate_sf_cold_0v9.txt` holds the core parameter figures that the search bench's block
+runs measured at sf_cold, 0.9 V, without the timing-path figures. They come from `signoff
+sim` of the search bench of signoff/tobra_tag.toml with patience = 2, after the stack-node
+term was added, and are typed with three results of the same run: the transistor
+t_evaluate_ns, the model's t_evaluate_model_ns, and precharged_ns, the time from the start
+of entry 15's last precharge to the searchline edge of the slowest one-bit miss, read from
+the model's event log (the miss15 fall less t_precharge_ns).
+
 `route_drc.rpt` is the detailed-route report of the sequencer with the router stopped after
 its first pass, which left 11 violations. `route_drc_cut_off.rpt` is the same report cut off
 in the middle of a violation, which the flow bench must refuse.
