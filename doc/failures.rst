@@ -521,11 +521,11 @@ through VDD) and the sense delay on that discharge (t_sense_ns). The model adds 
 and q_nodes / (I_stack - I_keeper at the trip), with the charge interpolated in the log of
 the time since the line's precharge began.
 
-After the change the search bench was run at four points (`signoff sim` of the search
+After the change the search bench was run at six points (`signoff sim` of the search
 bench of signoff/tobra_tag.toml with patience = 2, since its transistor run alone takes
 14.5 of the bench's 15 minutes). Before it, the bench ran at sf_cold and tt, 0.9 V, and at
-1.08 V the earlier block runs and model were run by hand on the transistor waveforms of
-the later runs.
+the other points the earlier block runs and model were run by hand on the transistor
+waveforms of the later runs.
 
 .. list-table::
    :header-rows: 1
@@ -560,11 +560,27 @@ the later runs.
      - 0.642 ns
      - 5.6%
      - 4.1%
+   * - tt, 1.08 V
+     - 0.647 ns
+     - 0.629 ns
+     - 0.623 ns
+     - 2.7%
+     - 3.6%
+   * - ff_hot, 1.32 V
+     - 0.358 ns
+     - 0.356 ns
+     - 0.343 ns
+     - 0.6%
+     - 4.2%
 
-At 1.08 V the trip is higher (0.44 V at sf_cold) and the stack nodes give back less above
-it (1.45 fC after 10 ns), so most of what is left is the searchline edge. From half swing
-to 90% it takes 0.101 ns on bit 0 of the transistor run at sf_cold, 1.08 V against
-0.079 ns in the block run, and 0.129 against 0.098 ns at ss_cold, 1.08 V. Part of that is
-load: 16 cells whose stacks turn on slowed the edge by 0.013 ns at ss_cold, 1.08 V against
-the block deck's port loads, which are taken with the data device off. Part is that the
-critical-path run samples the searchlines only every 60 to 85 ps across their edge.
+At 1.08 and 1.32 V most of what is left is the searchline edge. From half swing to 90% it
+takes 0.101 ns on bit 0 of the transistor run at sf_cold, 1.08 V against 0.079 ns in the
+block run, 0.129 against 0.098 ns at ss_cold, 0.110 against 0.094 ns at tt, and 0.078
+against 0.068 ns at ff_hot, 1.32 V. At these supplies the discharge starts during the
+searchline's last 10%, so the slower edge slows it as well: at tt, 1.08 V ML takes
+0.405 ns from VDD to the trip on the transistors against 0.379 ns in the sense deck's
+row. Part of the slower edge is load, since 16 cells whose stacks turn on slowed the edge
+by 0.013 ns at ss_cold, 1.08 V against the block deck's port loads, which are taken with
+the data device off. Part is that the critical-path run samples the searchlines only
+every 60 to 85 ps across their edge. The old model met tt, 1.08 V and ff_hot, 1.32 V more
+closely because its long sense delay covered the same shortfall.
