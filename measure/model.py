@@ -361,8 +361,13 @@ TIMING = ["t_clock_sl_en_ns", "t_clock_valid_ns", "t_clock_gate_open_ns", "t_clo
 ORDER = CORE + TIMING
 
 
-def write_parameters(path, values, names=ORDER):
-    lines = [f"{name} {values[name]:.6g}" for name in names]
+SOURCE = ["# Block runs of the search bench at one corner and supply. The sequencer's delays",
+          "# (t_clock_*, t_gate_match_ns, t_miss_match_ns, t_match_setup_ns) come from the",
+          "# block run of its routed timing path as kit transistors, never from the Liberty."]
+
+
+def write_parameters(path, values, names=ORDER, header=True):
+    lines = (SOURCE if header else []) + [f"{name} {values[name]:.6g}" for name in names]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -375,6 +380,8 @@ def read_parameters(path, required=ORDER):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
     for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("#"):
+            continue
         tokens = line.split()
         if len(tokens) != 2:
             raise MeasureError(f"{path} line {number}: expected a name and a value")
@@ -579,7 +586,7 @@ def main(arguments):
         sensed = ["t_kick_ns", "t_sense_ns", *STACK_NODES]
         values = read_parameters(f"{options.folder}/blocks.txt", required=[name for name in CORE if name not in sensed])
         values.update(sense_parameters(options.folder, options.vdd, values["v_trip_v"]))
-        write_parameters(f"{options.folder}/blocks.txt", values, CORE)
+        write_parameters(f"{options.folder}/blocks.txt", values, CORE, header=False)
         return [figure(name, values[name]) for name in CORE if name != "vdd_v"]
 
     if options.command == "capture":

@@ -103,8 +103,10 @@ module tobra_tag_core #(
     return 0.0;
   endfunction
 
+  // Lines that begin with # say where the figures come from.
   task automatic read_parameters();
     int    file, code, index, figure;
+    string line;
     logic [8*24-1:0] name;
     real   value;
     file = $fopen(Parameters, "r");
@@ -112,11 +114,10 @@ module tobra_tag_core #(
     set_count = 0;
     index = -1;
     while (!$feof(file)) begin
-      code = $fscanf(file, "%s %f\n", name, value);
-      if (code != 2) begin
-        if (!$feof(file)) $fatal(1, "tobra_tag_core: unreadable line in %s", Parameters);
-        break;
-      end
+      if ($fgets(line, file) == 0) break;
+      if (line.len() == 0 || line == "\n" || line.substr(0, 0) == "#") continue;
+      code = $sscanf(line, "%s %f", name, value);
+      if (code != 2) $fatal(1, "tobra_tag_core: unreadable line in %s: %s", Parameters, line);
       figure = figure_index(name);
       if (figure == VddV) begin
         index++;

@@ -18,16 +18,17 @@ module tobra_tag_model_top;
   logic range_fast;
 
   task automatic read_leaf_delay();
-    int              file, code;
+    int              file;
+    string           line;
     logic [8*24-1:0] name;
     real             value;
     clock_leaf = -1.0;
     file = $fopen("core_parameters.txt", "r");
     if (file == 0) $fatal(1, "tobra_tag_model_top: cannot open core_parameters.txt");
     while (!$feof(file)) begin
-      code = $fscanf(file, "%s %f\n", name, value);
-      if (code != 2) break;
-      if (name == "t_clock_leaf_ns") clock_leaf = value;
+      if ($fgets(line, file) == 0) break;
+      if (line.substr(0, 0) == "#") continue;
+      if ($sscanf(line, "%s %f", name, value) == 2 && name == "t_clock_leaf_ns") clock_leaf = value;
     end
     $fclose(file);
     if (clock_leaf < 0) $fatal(1, "tobra_tag_model_top: no clock leaf delay in core_parameters.txt");
