@@ -273,6 +273,10 @@ step, so that one step never holds two output times. The launches are up to
 slack 0.48 ns, against 0.68 ns before (`signoff sim signoff/tobra_tag.toml search
 --corner tt --at vdd=1.08`).
 
+The searchline enable, VALID and MATCH now run as transistors of the routed sequencer in
+that bench, so none of the edges that t_search and the strobe slack contain is on the
+grid any more. Only the outputs that settle a cycle before they are used still are.
+
 Data and address latches never opened at ss, -40 C, 0.9 V
 ---------------------------------------------------------
 
@@ -344,6 +348,8 @@ since an event on an unbridged node sets no time point. The master now raises
 strobe_mark 20 ps before each strobe edge through a bridge, one edge a search, which
 puts a time point there: the same search then read the right vector at no cost in CPU
 (64.6 s against 65.4 s for the first 62 ns).
+Since the MATCH latches now run as transistors in the critical-path search, miss
+reaches them without a bridge, and the strobe mark is gone.
 
 Address and data unknown after reset
 ------------------------------------
@@ -647,3 +653,34 @@ by 0.013 ns at ss_cold, 1.08 V against the block deck's port loads, which are ta
 the data device off. Part is that the critical-path run samples the searchlines only
 every 60 to 85 ps across their edge. The old model met tt, 1.08 V and ff_hot, 1.32 V more
 closely because its long sense delay covered the same shortfall.
+
+Critical-path search slowed by its transistor clock
+---------------------------------------------------
+
+Once the sequencer's timing path ran as transistors in the critical-path search (the CLK
+leaf buffer, 11 flop clock pins, the MATCH gate and latches), every clock edge became a
+switching event that ngspice has to resolve, where the RTL bench had let it step across
+idle cycles. At tt, 1.08 V the first 120 ns took 257 s, 15,226 Newton iterations and
+3,815 time points, against 79 s, 5,415 and 1,441 for the RTL bench on the same machine at
+the same time, and the whole run 700 s. We tried, on the first 60 ns (7,597 iterations):
+
+- the clock source held still with the leaf buffer left running: 5,399, so the leaf and
+  the bridge's breakpoints cost about as much as the path itself;
+- a clock ramp of 200 ps in place of 50 ps: 7,315; a sine source into the leaf, with no
+  breakpoint: 8,287;
+- the 17 cells that only load the path's nets left out: the same iterations, 11% less
+  time each;
+- `itl4=40` and no shunt: the same iterations;
+- `method=trap`: 5,915, not taken, since every bench of the macro runs gear;
+- trtol 20: 5,371, and chgtol 1e-13: 4,171. The latter, over a whole run at tt, 1.08 V,
+  moved t_search by 2.1% and t_evaluate by 1.9%, more than the model is to be judged by,
+  so neither tolerance was taken.
+
+What was taken is fewer cycles. The searches of the test sequence now follow back to
+back, as in the array bench, and the master logs every search it takes (its clock edge,
+its code and its missed bit) to search_log.txt, from which the measurement finds each
+search's window. The marked searches had waited for the previous VALID and held the
+program until their own, about two idle cycles each. The program of the critical path
+went from 344 to 224 ns at 1.08 V, and the same run from 700 to 533 s, with t_search,
+t_evaluate and the strobe slack within 0.2% of the run with marked searches (1.696,
+0.645 and 0.874 ns against 1.693, 0.647 and 0.872 ns).
