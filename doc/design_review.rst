@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it
 by hand. A second reading of the plan and the specification added four cases (R1 to R4
 below). After the first cut ran at every corner, its netlists, benches and figures
-were reviewed against the revised plan (findings 12 to 20). Each finding is kept here
+were reviewed against the revised plan (findings 12 to 20). Once every part of the
+specification was built, its netlists, runs and CI were read again, and the plan's later
+stages were given to one reviewer with no part in them (findings 21 to 30). Each finding
+is kept here
 with the case that failed, its severity, the fix and the test or run that now covers
 it.
 
@@ -215,3 +218,91 @@ it.
      - As 15. The mapped sequencer has 1,336 transistors. The planted standby fault runs
        on the standby deck, which now idles after a single search.
      - CPU table in the README
+   * - 21
+     - model_agreement at ss_cold, 1.08 V, 15.4% against 15: MATCH was RTL and every
+       co-simulated output was rounded up to a 250 ps grid, so the miss edge reached MATCH
+       a grid step late, inside t_search and the strobe slack at every corner.
+     - high
+     - In the critical-path search the sequencer's timing path runs as routed kit
+       transistors: the CLK leaf buffer, the sl_en flop and its buffer, the strobe and
+       VALID flops, the MATCH gate, its buffer and all 16 latches, with every cell that
+       loads their nets and the routed wires (tools/timing_slice.py). Only the outputs
+       that settle a cycle before use stay co-simulated. t_search and the strobe slack
+       are read on those transistors' nodes.
+     - search bench, rows model_agreement, search_time_fast and strobe_slack
+   * - 22
+     - The co-simulation and the model both took the sequencer's delays from the slow
+       Liberty at every SPICE corner, so they agreed by construction.
+     - medium
+     - The search bench runs the timing path alone at the corner (benches/model_timing.sp)
+       and gives the model its CLK to sl_en, CLK to VALID, gate and latch delays and the
+       latches' setup, which the strobe slack uses as well. The parameter file says where
+       they come from.
+     - search bench block runs, measure/model.py and its tests
+   * - 23
+     - CI took 45 minutes alone on 8 cores, set by the two array runs, and the model bench
+       repeated the search bench's transistor search at ten points.
+     - medium
+     - One critical-path bench prints the search and model figures from one transistor
+       run, and the model bench is gone. The array program runs in five parts side by
+       side, balanced by cycles, from .ic states of the words written before each.
+     - CPU table in the README
+   * - 24
+     - The stage's CPU plan left out the cost of the MATCH path, and a split of the array
+       program by phase leaves one part with most of the run.
+     - high
+     - Parts balanced by cycles (at most 66 a part). The transistor clock turned out to
+       cost more than its transistors, about 2.3 times the RTL bench's time points,
+       since every edge is a switching event (design failures). The searches of the test
+       sequence now follow back to back with a search log, which took a third of the
+       critical path's cycles.
+     - CPU table in the README, rows ci_cpu and search_cpu in signoff/pending
+   * - 25
+     - Ternary variant, double match at ss_cold, 0.9 V: with the binary MATCH timing the
+       encoder's HIT_ADDR comes after VALID.
+     - high
+     - In the plan of the variant, VALID one cycle later and a gate buffer for 64
+       latches. The variant is not built yet.
+     - not yet: the variant is not built
+   * - 26
+     - The plan's own edges around the array give 6,566 um2 against a 5,800 um2 core
+       budget.
+     - medium
+     - Core outline at most 82.3 by 79.9 um, 6,600 um2, in the plan of the drawn
+       periphery. The periphery is not drawn yet.
+     - not yet: the core is not drawn
+   * - 27
+     - The model was 2 to 8% fast in t_evaluate, most at 0.9 V and at sf_cold.
+     - medium
+     - The matching cells' stack nodes, charged on a logarithmic tail while ML is
+       precharged, give their charge back just above the sense trip, and the rising
+       searchlines lift ML above VDD (the kick). The sense deck times two real one-bit
+       misses after 10 and 100 ns of precharge and gives both, the model adds them, and
+       the block deck's matchline row gives the line's own capacitance. At sf_cold,
+       0.9 V the model came within 0.3% against 10.3% fast without the term.
+     - tests/test_model.py with the figures of tests/cases/evaluate_sf_cold_0v9.txt;
+       search bench, row model_agreement
+   * - 28
+     - An earlier searchline launch would give logic_setup_margin about 1 ns but lengthen
+       t_search to about 2.65 of its 3.0 ns.
+     - medium
+     - Not taken. The third attempt made the sl_en path itself faster (a dfrbpq_2 driving
+       a buf_8 alone): 0.534 ns, and the Liberty shows that no kit flop reaches the
+       0.2 ns that 0.8 ns needs, so the row is out of reach with its three attempts.
+     - flow bench, row logic_setup_margin (out of reach, on the pending list)
+   * - 29
+     - The whole macro stopped with a time step too small at sf, 27 C, 0.99 V in the low
+       range, since the compare-stack nodes between two off devices float.
+     - high
+     - Every configuration that simulates the core or the cell runs with the 1 TOhm
+       shunt. The whole macro runs at every corner at 0.99 V, RANGE low, 27 C as crossing
+       cases: 0 errors and no stray pulse in each.
+     - crossing record (Corner crossings), design failures
+   * - 30
+     - The test sequence's one-bit misses were not the slowest over stored words and keys.
+     - medium
+     - The record bench worst_miss ranks 24 cases at ss_cold and sf_cold, 1.08 and 0.9 V
+       (Slowest one-bit miss). Entry 15 holding 0x0001 and searched for 0x0000 after a
+       full match is the slowest at every point, and it ends the test sequence. How long
+       the line has been precharged moves the figure by 4 to 6%, more than the word.
+     - search bench, record bench worst_miss
