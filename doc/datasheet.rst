@@ -195,37 +195,50 @@ Model
 -----
 
 The timed model has two parts. The macro model (module tobra_tag_model) runs the
-sequencer RTL, delays each core control by its launch delay from static timing of the
-routed sequencer (times 1.5 below 1.0 V, where the library has no corner), and drives
-the real-number core model (module tobra_tag_core). The core model returns the miss
-vector and its timing from the stored words, the key and the supply:
+sequencer RTL and drives the real-number core model (module tobra_tag_core). The
+sequencer's timing path takes its delays from a block run of the routed cells at the
+corner: sl_en reaches the core t_clock_sl_en after CLK, VALID reaches its port
+t_clock_valid after CLK, and the MATCH latches open t_clock_gate_open after the falling
+edge of the strobe cycle and close t_clock_gate_close after the rising edge that ends it.
+A MISS that lands while they are open reaches MATCH t_miss_match later, and one that was
+there before they opened t_gate_match after the gate. Every other core control settles a
+cycle before it is used and takes its launch delay from static timing of the routed
+sequencer (times 1.5 below 1.0 V, where the library has no corner). The core model
+returns the miss vector and its timing from the stored words, the key and the supply:
 
 - A wordline rises t_wordline after wl_en, and a write completes t_write after it (the
   shorter t_write_boost with AST high in the low range).
 - A searchline rises t_searchline after sl_en, and its stacks turn on t_stack_on later.
+  The 16 rising searchlines first lift the matchline above VDD, which the stack takes
+  off in t_kick.
 - A matchline with n mismatched stacks falls from VDD to the sense trip in the integral
-  of C_ML(V) dV / (n I_stack(V) - I_keeper(V)), taken by Simpson's rule over the levels
-  near VDD, halfway and at the trip. MISS follows t_sense later. A line whose keeper wins
-  never trips and reads as a match.
+  of C_ML(V) dV / (n I_stack(V) - I_keeper(V)) over the line's own capacitance, taken by
+  Simpson's rule over the levels near VDD, halfway and at the trip.
+- The matching cells' stack nodes, charged while the line was precharged, give their
+  charge back just above the trip. It is taken at the trip current and interpolated in
+  the log of the time since the line's precharge began, from block runs after 10 and
+  100 ns of precharge.
+- MISS follows t_sense later. A line whose keeper wins never trips and reads as a match.
 - Precharge returns MISS low t_precharge after pre_n falls.
 
-Each parameter set belongs to one corner and temperature. The model bench makes it from
-block runs at the corner under test and runs the model on the test sequence. The block
-runs measure the port loads of one extracted cell, the searchline and wordline drivers,
-one compare stack, the matchline charge, the keeper and the sense on a slow matchline
-ramp, precharge and a write, and then the sense again on a ramp as steep as the
-predicted discharge. The same run
-simulates the critical-path netlist as transistors (extracted cell, schematic
-periphery, sequencer as RTL), and the rows model_agreement and model_match hold the two
-to each other. A file of several sets, each at its own supply, is interpolated linearly
-in VDD.
+Each parameter set belongs to one corner and temperature. The search bench makes it from
+block runs at the corner under test: the port loads of one extracted cell, the searchline
+and wordline drivers, one compare stack, the matchline charge with every data device off,
+the keeper and the sense on a slow matchline ramp, precharge and a write, two real
+one-bit misses after 10 and 100 ns of precharge for the kick, the stack-node charge and
+the sense delay, and the routed timing path alone for the sequencer's delays and the
+MATCH latches' setup. The same bench runs the model on the test sequence beside the
+critical-path netlist as transistors (extracted cell, schematic periphery, the
+sequencer's timing path as routed kit transistors), and the rows model_agreement and
+model_match hold the two to each other. A file of several sets, each at its own supply,
+is interpolated linearly in VDD.
 
 Besides the supply and RANGE rule above, the model drives X where the transistors would
 not give a defined result:
 
-- A MATCH strobe that comes while an edge is still on its way through the drivers and
-  matchlines, or within the capture setup of the last MISS edge, gives an unknown
-  vector, which holds until the next strobe.
+- A MATCH strobe whose closing comes while an edge is still on its way through the
+  drivers and matchlines, or within the latches' setup of the last MISS edge, gives an
+  unknown vector, which holds until the next strobe.
 - A wordline that falls before the cell has flipped leaves the bits that were changing
   unknown.
 - A searchline that rises while precharge is still on gives an unknown MISS.
