@@ -21,6 +21,9 @@
 * finishes runs to tstop and counts as 256 errors. Every cell whose state at
 * the end is not what the next part starts from counts as one more.
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 set xtrtol=7
 let done_level = 0.75 * vdd_cs
 stop when v(done) > $&done_level

@@ -22,6 +22,9 @@ vdd vdd 0 {vdd}
 .tran 0.25n {tstop} uic
 
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 set xtrtol=7
 run
 .include error_count.inc

@@ -36,6 +36,9 @@ Search energy, every entry a one-bit miss
 * range and six in the low range. i(vdd) is the whole macro, sequencer
 * included, and nothing of the bench.
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 set xtrtol=7
 run
 .include error_count.inc

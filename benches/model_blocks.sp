@@ -191,6 +191,9 @@ cboost_blb blb_boost 0 {15 * c_load_blb}
 .tran 10p {2n+t_slow} uic
 
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 set xtrtol=7
 run
 set wr_singlescale

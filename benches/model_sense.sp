@@ -147,6 +147,9 @@ xline15 0 0 high 0 0 ml_line vdd 0 cam_cell
 .tran 5p 103n 0 20p uic
 
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 set xtrtol=7
 run
 set wr_singlescale

@@ -138,6 +138,9 @@ xmatch15_load match15_seen match15 vdd 0 sg13g2_buf_1
 .tran 20p 14n
 
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 set xtrtol=7
 run
 set wr_singlescale

@@ -91,8 +91,8 @@ python3 measure/model.py sense "$run" --vdd "$SIGNOFF_VDD" > /dev/null
 # TIMING PATH
 # The routed sl_en, strobe and VALID flops and MATCH latches alone. The
 # latest miss that the latches capture is first found on a 0.1 ns grid of
-# offsets from the closing clock edge, then on a grid 15 times finer
-# between the last captured and the first missed.
+# offsets from the closing clock edge, then on a grid 5 times finer from
+# one coarse step before the last captured to one after the first missed.
 mkdir -p "$run/coarse" "$run/fine"
 echo ".param setup_start=-0.6n setup_step=0.1n" > "$run/coarse/offsets.inc"
 deck "timing path" benches/model_timing.sp "$run/coarse/offsets.inc" "${loads[@]}" > "$run/coarse/timing.sp"

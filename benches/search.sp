@@ -21,9 +21,18 @@ xcore row_low0 row_low1 row_low2 row_low3 row_high0 row_high1 row_high2 row_high
 .save v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7) v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15)
 .save v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7) v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15)
 .save v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7) v(miss8) v(miss9) v(miss10) v(miss11) v(miss12) v(miss13) v(miss14) v(miss15)
+* Trapezoidal integration for this deck alone. Under gear the run at ff_hot,
+* 125 C, 0.9 V stopped with a time step too small at 114.5 ns, as the MISS
+* outputs of the twelve lumped entries switched together. Trap ran through
+* it, and took 1.7 s of CPU a nanosecond against 2.4 s for gear up to its
+* stop (note "Search run stopped at ff_hot, 0.9 V").
+.option method=trap
 .tran 0.25n {tstop}
 
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 * ngspice drops trtol to 1 when XSPICE devices are present, which costs
 * this deck about 1.7 times the CPU. xtrtol restores the default of 7.
 set xtrtol=7

@@ -17,6 +17,9 @@ Standby current of the whole macro, clock stopped
 * STANDBY WINDOW
 * The last 40 ns of the run, at least 40 ns after the clock stopped.
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 set xtrtol=7
 run
 .include error_count.inc

@@ -52,6 +52,9 @@ xmiss_buf15 missin15 miss15 vdd 0 sg13g2_buf_1
 .tran 20p {tstop}
 
 .control
+* One thread a run: ngspice starts two for the device models unless told,
+* and the benches already run side by side on every core.
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@ floating NBL and the low bitline follow it below ground by about VDD x Cb / (Cb 
 The capacitor must be large enough that the settled bitline with every wordline low
 stays at or below -0.10 V at 0.9 V at every corner and both temperatures (row
 assist_level), and small enough that it stays at or above -0.30 V at 1.08 V with RANGE
-low (row assist_depth), with every margin row still met. We swept its area to see where
+low (row assist_depth), with every margin row still met. Its area was swept to see where
 it sits between the two and what it buys in write margin and costs in hold margin.
 
 Sweep
@@ -83,7 +83,7 @@ What it shows
 - Every margin row holds at every size. The lowest mu/sigma is the write margin at
   sf_cold, -40 C, at 14 for the minimum capacitor against the limit of 6.
 
-We keep the 1.6 um square (2.56 um2). Its worst levels are -149 mV at 0.9 V, 1.5 times
+The design keeps the 1.6 um square (2.56 um2). Its worst levels are -149 mV at 0.9 V, 1.5 times
 the -0.10 V floor, and -192 mV at 1.08 V, with the same relative room to -0.30 V, so
 both level rows have about the same headroom. A larger plate adds 17 to 23 mV of write
 margin a step and spends depth. A smaller one loses the floor first, and the extracted

@@ -385,7 +385,7 @@ Boost capacitor
 ---------------
 
 When AST rises the clamp opens first and the boost inverter then drops the plate by
-VDD, so NBL and the low bitline fall by about VDD x Cb / (Cb + C_NBL). We use a 1.6 um
+VDD, so NBL and the low bitline fall by about VDD x Cb / (Cb + C_NBL). The macro uses a 1.6 um
 square cap_cmim (2.56 um2). The boost capacitor sweep (make sweep-boost, on the
 schematic cell before the layout was drawn, 30 samples a point) chose it:
 
@@ -405,8 +405,8 @@ Corner crossings
 ----------------
 
 The locked corners tie each process corner to one end of the supply and temperature
-ranges, and move the cap_cmim with its transistors. Outside CI we ran each block's
-shortest testbench once at the crossings that the ranges allow (make crossings). The
+ranges, and move the cap_cmim with its transistors. Outside CI each block's
+shortest testbench was run once at the crossings that the ranges allow (make crossings). The
 runs were made at commits 0076927 and 1af503a on 25 December 2026.
 
 - The whole macro with the transistor sequencer at ss_cold and sf_cold, -40 C, at 0.9 V

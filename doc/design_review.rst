@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by working concrete cases through it
-by hand. A second reading of the plan and the specification added four cases (R1 to R4
+analytically. A second reading of the plan and the specification added four cases (R1 to R4
 below). After the first cut ran at every corner, its netlists, benches and figures
 were reviewed against the revised plan (findings 12 to 20). Once every part of the
 specification was built, its netlists, runs and CI were read again, and the plan's later

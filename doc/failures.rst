@@ -6,7 +6,7 @@ Each failure met while building the macro is kept here with its cause and its fi
 Compare stack short of its current
 ----------------------------------
 
-The figures in this note and the next come from short block decks run by hand during
+The figures in this note and the next come from short block decks run outside the benches during
 the design (an operating point of one stack, one cell and one sense, and a transient
 of each driver into 16 cells), which were not kept as benches.
 
@@ -27,7 +27,7 @@ Kit devices instantiated with an M prefix
 -----------------------------------------
 
 The kit's sg13_lv devices are subcircuits, and ngspice could not find a model for them
-when they were instantiated as M elements inside our own subcircuits. Every device is
+when they were instantiated as M elements inside the project's own subcircuits. Every device is
 now an X instance.
 
 NBL clamp gate on NBL lost a third of the boost
@@ -500,7 +500,7 @@ on the supply's branch current, each time at another release as the edges were m
 With XSPICE built in, ngspice merges a time point into a breakpoint only within 10 times
 its least step (2e-21 s at a 20 ps step). The stimulus edges all sat on whole multiples
 of 50 ps, so the 20 ps steps laid from one breakpoint ran almost exactly onto the next.
-We take it that rounding left a time point just short of it, and that the supply
+The likely cause is that rounding left a time point just short of it, and that the supply
 current, which sums every capacitor's current, cannot converge in the step forced from
 there. Raising abstol to 100 pA only moved the stop to a later release. The source ramps
 are now 47.3 ps, so no gap between breakpoints is a whole number of steps, and both
@@ -525,8 +525,8 @@ The model was fast in t_evaluate at every point, most at 0.9 V and at sf_cold. I
 search bench at sf_cold, 0.9 V (`signoff sim signoff/tobra_tag.toml search --corner
 sf_cold --at vdd=0.9`) the slowest one-bit miss (bit 0) took 1.284 ns on the
 transistors against 1.208 ns in the model, 5.9%. Figures not printed by the bench come
-from its waveforms or from short decks run by hand beside its block runs, which were not
-kept. We split the miss at the searchline's 90% point, at ML falling back through VDD and
+from its waveforms or from short decks run beside its block runs, which were not
+kept. The miss is split at the searchline's 90% point, at ML falling back through VDD and
 at the sense trip (0.283 V):
 
 .. list-table::
@@ -593,7 +593,7 @@ the time since the line's precharge began.
 After the change the search bench was run at six points (`signoff sim` of the search
 bench of signoff/tobra_tag.toml with patience = 2, since its transistor run alone takes
 14.5 of the bench's 15 minutes). Before it, the bench ran at sf_cold and tt, 0.9 V, and at
-the other points the earlier block runs and model were run by hand on the transistor
+the other points the earlier block runs and model were run separately on the transistor
 waveforms of the later runs.
 
 .. list-table::
@@ -662,7 +662,7 @@ leaf buffer, 11 flop clock pins, the MATCH gate and latches), every clock edge b
 switching event that ngspice has to resolve, where the RTL bench had let it step across
 idle cycles. At tt, 1.08 V the first 120 ns took 257 s, 15,226 Newton iterations and
 3,815 time points, against 79 s, 5,415 and 1,441 for the RTL bench on the same machine at
-the same time, and the whole run 700 s. We tried, on the first 60 ns (7,597 iterations):
+the same time, and the whole run 700 s. These were tried, on the first 60 ns (7,597 iterations):
 
 - the clock source held still with the leaf buffer left running: 5,399, so the leaf and
   the bridge's breakpoints cost about as much as the path itself;
@@ -684,3 +684,96 @@ program until their own, about two idle cycles each. The program of the critical
 went from 344 to 224 ns at 1.08 V, and the same run from 700 to 533 s, with t_search,
 t_evaluate and the strobe slack within 0.2% of the run with marked searches (1.696,
 0.645 and 0.874 ns against 1.693, 0.647 and 0.872 ns).
+
+Setup grid of the timing path
+-----------------------------
+
+The search bench finds the MATCH latches' setup in two block runs of the routed timing
+path alone. Sixteen misses, one an entry, rise at offsets 0.1 ns apart from the closing
+clock edge, and a second run repeats them on a finer grid between the last offset that
+was captured and the first that was missed. In the CI run of commit 05fbfbf the bench
+stopped at ss_cold, 0.9 V: the coarse run captured up to the 0.1 ns offset (entry 7) and
+missed from 0.2 ns (entry 8), and the fine run, from 0.1 to 0.2 ns, captured all 16.
+Each entry's MISS net carries its own routed load, so one offset reaches the latches up
+to about 10 ps sooner or later from entry to entry. The coarse run's entry 8 crossed
+VDD/2 289 ps before the gate closed and was missed, while the fine run's entry 15
+crossed 300 ps before and was captured, so the boundary lay between the two grids' last
+points. The fine grid now runs from one coarse step before the last captured offset to
+one after the first missed, 16 offsets 20 ps apart, and a unit test holds the offsets
+that it writes.
+
+ngspice ran two threads a run
+-----------------------------
+
+While the search run above was repeated outside signoff, ps showed two threads of its
+ngspice process at about 98% of a core each, and gdb showed the second in the PSP
+model's evaluation under OpenMP. ngspice evaluates the device models on num_threads
+threads, two unless the deck sets it, whatever OMP_NUM_THREADS says. The benches that
+start ngspice from their own scripts (the array parts, the search run and its block
+runs) ran that way, so the CPU figures of the CI runs up to commit 05fbfbf count a
+second thread in each of them; the runs that signoff starts itself showed one thread in
+ps. Every deck of the project with a control section now sets num_threads=1, as the
+margin, retention and weak-write decks already did. A copy of the search deck at ff_hot, 0.9 V took 279 s of CPU
+with one thread to the stop described in the next note.
+
+Search run stopped at ff_hot, 0.9 V
+-----------------------------------
+
+In the CI run of commit 05fbfbf the critical-path search at ff_hot, 125 C, 0.9 V stopped
+with "timestep too small, cause unrecorded" at 114.53 ns, so the program never finished
+and the run counted 256 errors. A copy of its deck run outside signoff stopped at the
+same point with two threads, and at 114.4 ns with one. SLB0 had just risen in the
+search of 0xAAAA that the test sequence runs after the inverse checkerboard, and the
+never-written bit-0 cells of the twelve lumped entries pulled
+their matchlines down together: their MISS outputs stood between 0.39 and 0.45 V, each
+sense's keeper turning off under its own output, and no bridge input was near its
+threshold. The same deck with one change each ran through it with 0 errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU to the end (388 ns)
+     - t_search
+     - t_evaluate
+     - strobe slack
+   * - gear with a 20 ps largest step
+     - 1,229 s
+     - 5.644 ns
+     - 0.7554 ns
+     - 4.712 ns
+   * - trapezoidal integration (taken)
+     - 651 s
+     - 5.637 ns
+     - 0.7542 ns
+     - 4.697 ns
+
+Gear with trtol 1 and gear with reltol 1e-4 also ran past 114.5 ns, slower than both,
+and were stopped before their end. Gear as before reached the stop in 279 s. Trap at the bench's
+0.25 ns step agrees with gear at 20 ps within 0.16% in both times, and costs about half
+as much, so the search deck alone now integrates by trap (the earlier note "Critical-path
+search slowed by its transistor clock" had left trap out only to keep every bench on
+gear). At ss_cold, 1.08 V the bench with trap gave t_search 1.625 ns, t_evaluate 0.832
+ns and error_pct 2.08%, against 1.627 ns, 0.837 ns and 2.31% with gear in the CI run of
+commit 05fbfbf (`signoff sim signoff/tobra_tag.toml search --corner ss_cold --at
+vdd=1.08 -j 1`).
+
+Model strobe check at ss_cold, 0.9 V
+------------------------------------
+
+Once the setup grid above was mended, the search bench at ss_cold, 0.9 V ran, and its
+transistor search gave 0 errors, but the model gave an unknown MATCH vector at every
+search: 96 errors and 384 MATCH bits unlike the transistors (`signoff sim
+signoff/tobra_tag.toml search --corner ss_cold --at vdd=0.9 -j 1`). The model calls a
+strobe late when an edge on its way through the core lands after the closing less the
+latches' setup. The edge that tripped it was the next precharge, which the closing
+clock edge itself launches. At this corner the MATCH gate closes 0.502 ns after the
+clock edge (from the timing path's block run at -40 C), later than pre_n's launch, and
+the matchlines' precharge takes 1.709 ns to bring MISS low, so the precharge was on its
+way when the gate closed. At the other points the gate closed before pre_n moved. The
+check now takes the edges on their way at the closing clock edge, and still calls the
+strobe late for any MISS edge that lands within the setup of the closing, which covers
+a precharge fast enough to reach the latches. On the same run's waveforms the mended
+model gives 0 errors, no MATCH bit unlike the transistors, and error_pct 2.09%
+(t_search 5.307 ns against 5.420 ns, t_evaluate 1.787 ns against 1.755 ns). The logic
+bench still gives 0 failures.

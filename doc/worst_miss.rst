@@ -5,8 +5,8 @@ A one-bit miss of entry 15 discharges its matchline through one compare stack ag
 the keeper, and the skewed sense raises MISS once ML has fallen far enough. The search
 bench times this as t_evaluate, from the searchline edge of the missed bit at its driver
 to MISS of entry 15, both at VDD/2, and takes the worst of the 16 one-bit misses of
-0x0F0F. We worked out which stored word, key and history make the miss slowest on the
-critical-path netlist, and ran the candidates as transistors at ss_cold and sf_cold,
+0x0F0F. This note works out which stored word, key and history make the miss slowest on
+the critical-path netlist; the candidates were run as transistors at ss_cold and sf_cold,
 1.08 and 0.9 V.
 
 The slowest case is the same at all four points. Entry 15 stores 0x0001 and is searched
@@ -143,7 +143,7 @@ Results
 
 The figures come from ``signoff sim records/tobra_tag_records.toml worst_miss --corner
 ss_cold --at vdd=1.08 --out build/worst/ss_1v08 -j 1`` and the same command at sf_cold
-and at 0.9 V, on this design. Every run gave errors = 0.
+and at 0.9 V, on the tree that commit 4fb4013 records. Every run gave errors = 0.
 
 t_evaluate in ns:
 
@@ -199,7 +199,7 @@ another miss and are 4.6 to 6.9% faster.
 Chosen case
 -----------
 
-For the test sequence we take entry 15 storing 0x0001, searched for 0x0000 (bit 0
+The test sequence takes entry 15 storing 0x0001, searched for 0x0000 (bit 0
 missed on SLB0), with entries 14, 1 and 0 storing 0xFFFF, and the miss searched right
 after a full match of 0x0001 and as long after ML15 last fell as the program allows.
 
@@ -209,6 +209,18 @@ Every other bit stores 0, so SLB rises there and couples most into ML, and n_qb,
 heavier middle node, hangs on ML. The middle nodes have charged since ML15 last fell,
 and the slow sense waits for their charge, which makes the history worth more than the
 word and key.
+
+The sequence appends this search to its end (``run_array`` in
+``benches/cosim/tobra_tag_program.svh``, and ``SLOWEST`` in ``tools/make_netlists.py``
+for the array bench): it writes 0x0001 into entry 15, searches 0x0001 and then 0x0000.
+It leaves the neighbours as the earlier operations wrote them: entry 14 holds 0x5555
+and entry 0 holds 0x0F0F, which both fire on SLB0, and entry 1 holds 0xAAAA, which does
+not. By the neighbour term above that is within about 3 ps of the 0xFFFF neighbours at
+ss_cold, 1.08 V; no run here timed the sequence's own neighbours. ML15 last fell in the
+miss of 0x0F0F in bit 15, four operations before (two writes and two full matches, 14
+cycles in the fast range), so its history lies between the recent case and the after3
+case, which precharges through three full matches with three idle cycles ahead of each,
+rather than that of the held one.
 
 Limits of these runs
 --------------------
@@ -220,7 +232,7 @@ Limits of these runs
   reach once it has written and searched entry 15. In the search bench the miss of
   0x0F0F in bit 0 comes three operations after ML15 last fell, and it measured 0.802 ns
   at ss_cold, 1.08 V and 1.695 ns at 0.9 V (``signoff sim signoff/tobra_tag.toml search
-  --corner ss_cold --at vdd=1.08`` and ``--at vdd=0.9``, on this design), close to our
+  --corner ss_cold --at vdd=1.08`` and ``--at vdd=0.9``, on the tree that commit 4fb4013 records), close to the
   after3 figures for 0x0001 (0.804 and 1.699 ns).
 - A copy of the sequence case's deck at ss_cold, 1.08 V run with the search bench's
   0.25 ns step gave 0.786 to 0.800 ns for bits 1 to 15, against 0.783 to 0.789 ns at

@@ -126,21 +126,28 @@ module tobra_tag_model #(
   end
 
   // STROBE CHECK
-  // A miss edge still on its way through the drivers and matchlines, or
-  // landing within the capture setup of the closing, leaves the vector
-  // unknown, which holds until the next strobe.
-  real  last_miss_edge;
+  // A miss edge still on its way through the drivers and matchlines when
+  // the closing clock edge comes, or any MISS edge landing within the
+  // capture setup of the closing, leaves the vector unknown, which holds
+  // until the next strobe. Edges on their way are taken at the clock edge,
+  // since the edges that it launches itself (the next precharge) belong to
+  // the next operation: at ss_cold, 0.9 V the precharge launched by the
+  // closing edge reaches pre_n before the gate has closed, and lands 1.7 ns
+  // later (note "Model strobe check at ss_cold, 0.9 V").
+  real  last_miss_edge, busy_at_edge;
   logic strobe_late;
 
   initial begin
     last_miss_edge = -1.0e9;
+    busy_at_edge   = 0.0;
     strobe_late    = 1'b0;
   end
 
   always @(miss) last_miss_edge = $realtime;
+  always @(posedge CLK) busy_at_edge = busy_until;
 
   always @(negedge match_gate)
-    strobe_late = ($realtime - t_match_setup < busy_until) || ($realtime - last_miss_edge < t_match_setup);
+    strobe_late = ($realtime - t_match_setup < busy_at_edge) || ($realtime - last_miss_edge < t_match_setup);
 
   // OPERATING RULES
   // Outside 0.9 to 1.32 V, or with RANGE against the supply, every output is

@@ -1,3 +1,4 @@
+import argparse
 import os
 import subprocess
 import sys
@@ -301,6 +302,18 @@ class TimingPath(unittest.TestCase):
         self.assertAlmostEqual(first, (11.0 - 0.6 + 0.9 + 0.08) * 1e-9, delta=1e-12)
         self.assertAlmostEqual(start, 0.2e-9, delta=1e-15)
         self.assertAlmostEqual(stop, 0.3e-9, delta=1e-15)
+
+    def test_fine_offsets_reach_a_coarse_step_beyond(self):
+        # The fine grid starts a coarse step before the last captured offset
+        # (0.2 ns) and ends a coarse step after the first missed (0.3 ns).
+        with tempfile.TemporaryDirectory() as folder:
+            timing_table(folder, captured=9)
+            fine = os.path.join(folder, "offsets.inc")
+            options = argparse.Namespace(folder=folder, vdd=VDD, start=-0.6, step=0.1, fine=fine)
+            model.capture_command(options)
+            with open(fine) as handle:
+                text = handle.read()
+        self.assertEqual(text, ".param setup_start=0.1n setup_step=0.02n\n")
 
     def test_boundary_outside_the_offsets_fails(self):
         for captured in (0, 16):

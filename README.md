@@ -196,7 +196,7 @@ both corners, each timed with its own library, and the violations that detailed 
 left.
 
 sl_en raises the searchlines in the one-cycle evaluate window, so its path is the
-shortest we could make it: a dfrbpq_2 that drives only a buf_8, with the next-state
+shortest found: a dfrbpq_2 that drives only a buf_8, with the next-state
 logic reading the buffered net. At commit d140d70 the flow bench gives 0.534 ns of
 setup slack at the slow corner, set by the MATCH gate's half-cycle check, with sl_en at
 0.541 ns and 0.103 ns of hold slack. The plan's 0.8 ns would need sl_en at the port 0.2
