@@ -247,7 +247,7 @@ not give a defined result:
 Main figures
 ------------
 
-Typed from the CI run of commit bf1b58b on a clean clone (25 December 2026). Every row at
+Typed from the CI run of commit be75023 on a clean clone (26 December 2026). Every row at
 every corner, from the same run, is in the tables at the end.
 
 .. list-table::
@@ -260,22 +260,28 @@ every corner, from the same run, is in the tables at the end.
      - Source
    * - search time, fast range
      - 3 ns
-     - 1.646 ns
-     - ss_cold, 1.08 V
-     - cell extracted, other blocks schematic, sequencer as RTL
+     - 1.743 ns (1.805 ns at 1.32 V)
+     - ff_hot, 1.08 V
+     - cell extracted, other blocks schematic, the sequencer's timing path as routed kit
+       transistors
    * - search time, low range
      - 10 ns
-     - 5.398 ns
+     - 5.637 ns
      - ff_hot, 0.9 V
+     - as above
+   * - strobe slack
+     - 0 ns or more
+     - 0.527 ns
+     - ss_cold, 1.08 V
      - as above
    * - search energy
      - 5 pJ
-     - 4.860 pJ
+     - 4.810 pJ
      - tt, 27 C, 1.2 V
      - cell extracted, other blocks schematic, routed sequencer as transistors
    * - standby current
      - 8 uA
-     - 6.644 uA
+     - 6.716 uA
      - ff_hot, 125 C, 0.9 V
      - as above
    * - write margin with assist, mu/sigma
@@ -290,12 +296,12 @@ every corner, from the same run, is in the tables at the end.
      - as above
    * - model search time against the transistors
      - 15%
-     - 15.38% (missed, pending); 8.1% at the next worst point
-     - ss_cold, 1.08 V
-     - model against the critical-path transistors of the same corner
+     - 3.63% (4.32% at ff_hot, 1.32 V, printed)
+     - sf_cold, 1.08 V
+     - model against the search bench's transistor run at the same corner
    * - retention at 0.6 V (stretch), mu/sigma
      - 6 or more
-     - 40.5 (mean 0.234 V)
+     - 40.4 (mean 0.234 V)
      - tt, -40 C and 125 C
      - cell extracted, 30 samples
 
@@ -312,15 +318,15 @@ Area
    * - cam_cell
      - 4.14 x 3.49 um
      - 14.74 um2 as signoff measures it (15 um2 budget)
-     - drawn layout, CI run of commit bf1b58b
+     - drawn layout, CI run of commit be75023
    * - cam_array, 16 x 16 cells with ties and Metal4 straps
      - 66.24 x 55.84 um
      - 3,703 um2
      - drawn layout, same run
    * - tobra_tag_ctrl, routed (99 cells)
-     - core 3,948 um2, die 10,126 um2 with the flow's margins
-     - 2,154 um2 of cells
-     - the kit's OpenROAD flow, build of commit bf1b58b
+     - core 4,195 um2 by the floorplan
+     - 2,165 um2 of cells, 52% utilization
+     - the kit's OpenROAD flow, build of commit be75023
    * - macro
      - not assembled
      - none yet
@@ -336,9 +342,10 @@ Standby and energy by block
 The blocks testbench runs the energy testbench's program on the whole macro, with the
 routed sequencer as kit transistors and one supply for each block kind, and reads the
 idle current at least 40 ns after the clock stops. These figures come from the record
-configuration outside CI, run on the design of commit bf1b58b at ff_hot, 125 C, 0.9 V
-and at tt, 1.2 V. Its cells start from the energy testbench's stored words rather than the standby
-testbench's checkerboard, so its standby total differs a little from the row.
+configuration outside CI, run on the design of commit a0ba03c at ff_hot, 125 C, 0.9 V
+and at tt, 1.2 V. Its cells start from the energy testbench's stored words rather than
+the standby testbench's checkerboard, so its standby total differs a little from the
+row.
 
 .. list-table::
    :header-rows: 1
@@ -357,29 +364,30 @@ testbench's checkerboard, so its standby total differs a little from the row.
      - periphery 1.0 uA
    * - searchline drivers (16)
      - 0.481 uA
-     - 1.069 pJ
+     - 1.074 pJ
      - periphery
    * - matchline sense (16)
      - 0.960 uA
-     - 1.481 pJ
+     - 1.385 pJ
      - periphery
    * - write drivers (16)
-     - 0.781 uA
+     - 0.782 uA
      - 0.00 pJ
      - periphery
    * - sequencer (routed, 99 cells)
-     - 3.285 uA
-     - 2.305 pJ
+     - 3.355 uA
+     - 2.360 pJ
      - 3.4 uA, 1.5 pJ
    * - whole macro
-     - 6.750 uA
-     - 4.853 pJ
+     - 6.821 uA
+     - 4.823 pJ
      - 8 uA, 5 pJ
 
 Two design budgets are missed in that run, and both stand on the pending list. The
-periphery leaks 2.49 uA against 1.0 uA, and the sequencer takes 2.31 pJ a search
+periphery leaks 2.49 uA against 1.0 uA, and the sequencer takes 2.36 pJ a search
 against 1.5 pJ, most of it the clock of its 11 flops over the three cycles of a search.
-The macro rows hold with 1.36 uA and 0.14 pJ to spare in the CI run of commit bf1b58b.
+The macro rows hold in the CI run of commit be75023, standby_current with 1.28 uA and
+search_energy with 0.19 pJ to spare.
 
 Boost capacitor
 ---------------
@@ -417,6 +425,10 @@ runs were made at commits 0076927 and 1af503a on 25 December 2026.
 - The margins and the weak-cell write with the cap_cmim against the opposite transistor
   corner, at both temperatures.
 - The compare stack, the matchline and the split-supply blocks testbench.
+- The whole macro at every corner at 0.99 V in the low range and 27 C, at commit
+  0f02f4f, with the 1 TOhm shunt on every node that the configurations now set: 0
+  errors and no stray wordline or searchline pulse at each. Without the shunt the run
+  at sf had stopped with a time step too small.
 
 Every case met the rows that apply to it. Two cases failed on their first run and were
 mended:
@@ -452,6 +464,12 @@ Matchline of entry 15 and its MISS output in the one-bit miss at bit 0, tt, 1.08
 
 .. image:: datasheet_discharge.png
    :alt: ML15, MISS15 and the searchline of bit 0 against time around one search
+
+The slowest one-bit miss of the test sequence (bit 0 of entry 15, stored 0x0001,
+searched for 0x0000) at ss_cold, 1.08 V, where the strobe slack is least:
+
+.. image:: datasheet_worst_miss.png
+   :alt: SLB0, ML15, MISS15, MATCH15 and VALID against time around the slowest one-bit miss
 
 Model against transistors at every corner, 1.08 V and 0.9 V:
 

@@ -713,7 +713,12 @@ start ngspice from their own scripts (the array parts, the search run and its bl
 runs) ran that way, so the CPU figures of the CI runs up to commit 05fbfbf count a
 second thread in each of them; the runs that signoff starts itself showed one thread in
 ps. Every deck of the project with a control section now sets num_threads=1, as the
-margin, retention and weak-write decks already did. A copy of the search deck at ff_hot, 0.9 V took 279 s of CPU
+margin, retention and weak-write decks already did. The CI run of commit be75023, with
+one thread a run and the search deck on trap (next note), took 280 CPU-minutes
+and 42.4 minutes, against 275 CPU-minutes (16,491 s of user time) and 39.4 minutes for
+the run of commit 05fbfbf, which lost two search runs part way. The second thread had
+done device-model evaluation rather than waited, so one thread a run saved little CPU,
+if any; it keeps each run on its own core. A copy of the search deck at ff_hot, 0.9 V took 279 s of CPU
 with one thread to the stop described in the next note.
 
 Search run stopped at ff_hot, 0.9 V

@@ -322,7 +322,7 @@ def parts_header(sequence, bounds):
 
 
 def wire_loads():
-    # The block runs of the model bench load each net as the core does.
+    # The search bench's block runs load each net as the core does.
     lines = [NOTE, "* Estimated wire loads of the core's control and sense nets"]
     return lines + [f".param c_wire_{net}={value}f" for net, value in WIRE_FF.items()]
 

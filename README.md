@@ -49,16 +49,15 @@ RANGE must change, and VDD may cross 1.08 V, only while the macro is idle.
 The datasheet (doc/datasheet.rst) gathers the ports, the timing of both ranges, the
 model, the area, the block breakdowns and every row at every corner with its source.
 Its tables and plots (doc/datasheet_figures.rst and doc/datasheet_*.png) are typeset by
-`make datasheet RUN="..."` from the CI run of commit bf1b58b.
+`make datasheet RUN="..."` from the CI run of commit be75023.
 
-Every figure below comes from the CI run of commit bf1b58b on a clean clone with an
-empty HOME (`.ci/run`, 25 December 2026), which ended `SIGNOFF OPEN`, exit 0, with all
-three planted faults of the configuration caught. The CI runs of commits 80f1898 and
-644c645 (26 December 2026, alone on the machine) gave the same figures; 644c645 adds a
-fourth planted fault, write_pulldown_length, which no row catches and which stands in
-`signoff/pending` as a listed miss (exit 0, `SIGNOFF OPEN`, 271 CPU-minutes, 48.4 minutes). Two rows are missed and stand in
-`signoff/pending` with their figures: model_agreement at one of its ten points and the
-plan's logic_setup_margin. The list also holds four of the plan's figures that are
+Every figure below comes from the CI run of commit be75023 on a clean clone with an empty HOME (`.ci/run`,
+26 December 2026, alone on the machine), which ended `SIGNOFF OPEN`, exit 0. Three of
+the four planted faults of `signoff/tobra_tag.toml` are caught; the fourth,
+write_pulldown_length, is caught by no row and stands in `signoff/pending` as a listed
+miss. The drawn cell's planted fault is caught by its LVS. One row is missed and stands in
+`signoff/pending` with its figure: the plan's logic_setup_margin, out of reach after
+three attempts (doc/attempts/). The list also holds four of the plan's figures that are
 missed (the CI's CPU, the search bench's CPU, the sequencer's energy budget and the
 periphery's leakage budget). It is not signed off. Where the figures come from:
 
@@ -66,35 +65,47 @@ periphery's leakage budget). It is not signed off. Where the figures come from:
   every bench of `signoff/tobra_tag.toml`.
 - wl_driver, sl_driver, ml_sense and write_driver: schematics with estimated wire loads;
   the bitlines and matchlines are loaded by the extracted cells.
-- Sequencer: the routed netlist of the kit's OpenROAD flow as kit stdcell transistors in
-  the array, energy and standby benches; RTL with launch delays from static timing of
-  that netlist in the search and model benches, which run the critical path (entries 15,
-  14, 1 and 0, bit 0, with the other cells as port loads).
-- Model rows: the timed real-number model against the transistors of the same corner.
+- Sequencer in the array, energy and standby benches: the whole routed netlist of the
+  kit's OpenROAD flow as kit stdcell transistors.
+- Sequencer in the search bench, which runs the critical path (entries 15, 14, 1 and 0
+  as cells, bit 0 of the other entries, the rest as port loads): the search timing path
+  of the routed netlist as kit transistors with its routed wire capacitance
+  (build/synth/tobra_tag_timing.sp, cut by tools/timing_slice.py). That is the sl_en
+  flop (dfrbpq_2) and its buf_8 into the searchline drivers; the strobe flop, the VALID
+  flop, and the MATCH gate (inv_1, nor2_1 with CLK, buf_2); the 16 MATCH latches
+  (dlhr_1) from the sense outputs to the MATCH ports; and 17 more cells that load those
+  nets. CLK reaches it through a buf_8 clock-tree leaf. The MATCH and VALID ports each
+  drive a kit buf_1. Requests, data, addresses, the row, wordline, precharge, write and
+  assist controls, and the next states of the sl_en and strobe flops come from the
+  sequencer RTL co-simulated on a 250 ps grid, each through the last kit stage that
+  drives it in the routed netlist; all of them settle a cycle or more before they are
+  used.
+- Model rows: the timed real-number model, with its parameters from block runs at the
+  same corner, against the same bench's transistor run.
 
 | Row | Limit | Worst | Where | Sequencer |
 | --- | --- | --- | --- | --- |
 | function_typical, full array, both ranges | 0 errors | 0 | tt, 0.9 and 1.2 V | transistors |
 | quiet_wordlines, quiet_searchlines | 0 pulses | 0 and 0 | tt, 0.9 and 1.2 V | transistors |
-| function, critical path | 0 errors | 0 | every corner at 0.9, 1.08 and 1.32 V | RTL |
-| search_time_fast | at most 3 ns | 1.646 ns | ss_cold, 1.08 V | RTL |
-| search_time_low | at most 10 ns | 5.398 ns | ff_hot, 0.9 V | RTL |
-| strobe_slack | at least 0 | 0.226 ns | ss_cold, 1.08 V | RTL |
-| search_energy | at most 5 pJ | 4.860 pJ | tt, 27 C, 1.2 V | transistors |
-| standby_current | at most 8 uA | 6.644 uA | ff_hot, 125 C, 0.9 V | transistors |
+| function, critical path | 0 errors | 0 | every corner at 0.9, 1.08 and 1.32 V | timing path as transistors |
+| search_time_fast | at most 3 ns | 1.743 ns | ff_hot, 1.08 V (1.805 ns at 1.32 V, printed) | timing path as transistors |
+| search_time_low | at most 10 ns | 5.637 ns | ff_hot, 0.9 V | timing path as transistors |
+| strobe_slack | at least 0 | 0.527 ns | ss_cold, 1.08 V | timing path as transistors |
+| search_energy | at most 5 pJ | 4.810 pJ | tt, 27 C, 1.2 V | transistors |
+| standby_current | at most 8 uA | 6.716 uA | ff_hot, 125 C, 0.9 V | transistors |
 | write_margin, sigma/mean and mean (assisted, 0.9 V) | 1/6, above 0 | 0.0598, 0.389 V | sf_cold, -40 C | none (column bench) |
 | hold_margin, sigma/mean and mean (boosted column) | 1/6, above 0 | 0.0216, 0.328 V | ff_hot, 125 C, 0.9 V | none |
 | assist_level | at most -0.10 V | -0.138 V | ss_cold, 125 C, 0.9 V, sample 29 | none |
-| assist_depth | at least -0.30 V | -0.183 V | fs_hot, 125 C, 1.08 V, RANGE low | none |
+| assist_depth | at least -0.30 V | -0.183 V | fs_hot, 125 C, 1.08 V, RANGE low, sample 25 | none |
 | write_margin_fast, sigma/mean and mean (unassisted, 1.08 V) | 1/6, above 0 | 0.0374, 0.443 V | sf_cold, -40 C | none |
 | hold_margin_top, sigma/mean and mean | 1/6, above 0 | 0.0200, 0.382 V | ff_hot, 125 C, 1.08 V, RANGE low | none |
 | weak_write (6-sigma weak cell, low range) | at least 0.45 V | 0.8999 V | ff_hot, 125 C, 0.9 V | none (write driver and column) |
-| model_agreement (worse of the t_search and t_evaluate errors) | at most 15% | 15.38% (missed; 8.1% at the next worst) | ss_cold, 1.08 V | RTL with the model core, and RTL with the transistors |
+| model_agreement (worse of the t_search and t_evaluate errors) | at most 15% | 3.63% | sf_cold, 1.08 V (4.32% at ff_hot, 1.32 V, printed) | the model against the search bench's transistor run |
 | model_match (MATCH bits unlike the transistor run) | 0 | 0 | every corner, 0.9 and 1.08 V | as above |
 | logic_bench (self-checking bench and reset test) | 0 failures | 0 | no corner | RTL and the model |
-| logic_setup_slack, logic_hold_slack | at least 0 | 0.346 ns, 0.101 ns | slow and fast Liberty, 5% derate | routed |
+| logic_setup_slack, logic_hold_slack | at least 0 | 0.533 ns, 0.106 ns | slow and fast Liberty, 5% derate | routed |
 | logic_route_violations | 0 | 0 | | routed |
-| logic_setup_margin (plan) | at least 0.8 ns | 0.346 ns (missed) | slow Liberty | routed |
+| logic_setup_margin (plan) | at least 0.8 ns | 0.533 ns (missed, out of reach) | slow Liberty | routed |
 | energy_function | 0 | 0 | tt | transistors |
 | retention (stretch), sigma/mean and mean at 0.6 V | 1/6, above 0 | 0.0247, 0.234 V | tt, -40 C and 125 C | none |
 
@@ -112,38 +123,40 @@ both `SIGNOFF PASS`, DRC and LVS clean):
 
 Area: the cell is 4.14 x 3.49 um (14.74 um2 as signoff measures it, against 15 um2 in the
 plan), and the 16 x 16 array with its ties and Metal4 straps is 66.24 x 55.84 um
-(3,703 um2). The routed sequencer takes 2,154 um2 of cells in a core of 3,948 um2 (die
-10,126 um2 with the flow's margins). The drivers, the sense and the write drivers are
+(3,703 um2). The routed sequencer takes 2,165 um2 of cells at 52% utilization of a
+4,195 um2 core (the flow's floorplan, build of commit be75023). The drivers, the sense and the write drivers are
 not drawn, so there is no macro area yet. Pictures: doc/cam_cell.png and
 doc/cam_array.png (`make layout-pictures`).
 
 ### Search timing at every corner
 
-Critical-path search bench, RTL sequencer, from the same CI run. t_search runs from the
-searchline edge of the missed bit at its driver to the later of VALID and MATCH of entry
-15 at the port; t_evaluate from the same edge to MISS of entry 15, both at VDD/2 and
-worst over the 16 one-bit misses; the strobe slack is the strobe edge less the latest
-MISS crossing less the MATCH latch setup. The co-simulation rounds every launch up to a
-250 ps grid, so t_search and the slack are pessimistic by up to that much
-(doc/failures.rst).
+The search bench (benches/search.sh), from the same CI run. Every figure is read on
+transistor nodes of the run. t_search runs from the searchline edge of the missed bit
+at its driver to the later of VALID and MATCH of entry 15 at the port; t_evaluate from
+the same edge to MISS of entry 15, both at VDD/2 and worst over the 16 one-bit misses of
+0x0F0F and the slowest one-bit miss (doc/worst_miss.rst); the strobe slack is the
+closing of the MATCH latches' gate less the latest MISS crossing of any entry before it
+less the latches' setup, which a block run of the timing path measures at the same
+corner. The search deck integrates by trap (doc/failures.rst, "Search run stopped at
+ff_hot, 0.9 V").
 
-| Corner | VDD | t_search ns | t_evaluate ns | strobe slack ns |
-| --- | --- | --- | --- | --- |
-| tt | 0.9 | 5.262 | 1.080 | 3.590 |
-| tt | 1.08 | 1.457 | 0.608 | 0.519 |
-| tt | 1.32 | 1.547 | 0.383 | 0.885 |
-| ss_cold | 0.9 | 5.088 | 1.696 | 2.678 |
-| ss_cold | 1.08 | 1.646 | 0.802 | 0.226 |
-| ss_cold | 1.32 | 1.530 | 0.447 | 0.789 |
-| sf_cold | 0.9 | 5.263 | 1.250 | 3.316 |
-| sf_cold | 1.08 | 1.472 | 0.635 | 0.480 |
-| sf_cold | 1.32 | 1.566 | 0.371 | 0.900 |
-| ff_hot | 0.9 | 5.398 | 0.723 | 4.128 |
-| ff_hot | 1.08 | 1.491 | 0.489 | 0.721 |
-| ff_hot | 1.32 | 1.562 | 0.342 | 0.955 |
-| fs_hot | 0.9 | 5.291 | 0.961 | 3.780 |
-| fs_hot | 1.08 | 1.443 | 0.614 | 0.531 |
-| fs_hot | 1.32 | 1.531 | 0.412 | 0.840 |
+| Corner | VDD | t_search ns | t_evaluate ns | strobe slack ns | errors |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.9 | 5.484 | 1.121 | 4.043 | 0 |
+| tt | 1.08 | 1.684 | 0.644 | 0.862 | 0 |
+| tt | 1.32 | 1.789 | 0.394 | 1.275 | 0 |
+| ss_cold | 0.9 | 5.420 | 1.755 | 3.051 | 0 |
+| ss_cold | 1.08 | 1.625 | 0.832 | 0.527 | 0 |
+| ss_cold | 1.32 | 1.775 | 0.461 | 1.165 | 0 |
+| sf_cold | 0.9 | 5.479 | 1.284 | 3.862 | 0 |
+| sf_cold | 1.08 | 1.698 | 0.665 | 0.860 | 0 |
+| sf_cold | 1.32 | 1.803 | 0.381 | 1.305 | 0 |
+| ff_hot | 0.9 | 5.637 | 0.754 | 4.695 | 0 |
+| ff_hot | 1.08 | 1.743 | 0.508 | 1.107 | 0 |
+| ff_hot | 1.32 | 1.805 | 0.357 | 1.364 | 0 |
+| fs_hot | 0.9 | 5.510 | 1.003 | 4.266 | 0 |
+| fs_hot | 1.08 | 1.674 | 0.643 | 0.876 | 0 |
+| fs_hot | 1.32 | 1.771 | 0.431 | 1.228 | 0 |
 
 At 0.9 V the macro runs in the low range (three-cycle evaluate window), at 1.08 and
 1.32 V in the fast range (one cycle). The crossing runs (doc/crossings.rst) add the low
@@ -154,36 +167,38 @@ range at 1.08 V.
 Split-supply runs of the whole macro with the routed sequencer as transistors, one
 supply per block kind (`signoff sim records/tobra_tag_records.toml blocks --corner ff_hot
 --at vdd=0.9 --at temp=125` and `... --corner tt`, the record configuration outside CI,
-run on the design of commit bf1b58b). The blocks bench runs the energy bench's program on
-the macro with one supply for each block kind (benches/blocks.sp), and reads the idle
+run on the design of commit a0ba03c). The blocks bench runs the energy bench's program
+on the macro with one supply for each block kind (benches/blocks.sp), and reads the idle
 current at least 40 ns after the clock stops, as the standby bench does. Its cells start
-from the energy bench's stored words rather than the standby bench's checkerboard, so its
-totals differ a little from the rows above.
+from the energy bench's stored words rather than the standby bench's checkerboard, so
+its totals differ a little from the rows above.
 
 | Block | Standby, ff_hot, 125 C, 0.9 V | Search energy, tt, 1.2 V |
 | --- | --- | --- |
 | cells (256) | 0.975 uA | 0.00 pJ |
 | wordline drivers (16) | 0.268 uA | 0.00 pJ |
-| searchline drivers (16) | 0.481 uA | 1.069 pJ |
-| matchline sense (16) | 0.960 uA | 1.481 pJ |
-| write drivers (16) | 0.781 uA | 0.00 pJ |
-| sequencer (routed, 99 cells) | 3.285 uA | 2.305 pJ |
-| whole macro | 6.750 uA | 4.853 pJ |
+| searchline drivers (16) | 0.481 uA | 1.074 pJ |
+| matchline sense (16) | 0.960 uA | 1.385 pJ |
+| write drivers (16) | 0.782 uA | 0.00 pJ |
+| sequencer (routed, 99 cells) | 3.355 uA | 2.360 pJ |
+| whole macro | 6.821 uA | 4.823 pJ |
 
 Against the plan's budgets (cells 2.2 uA, core periphery 1.0 uA, sequencer 3.4 uA and
 1.5 pJ a search): the cells and the sequencer's leakage are within theirs; the
 periphery (wordline, searchline and write drivers and the sense) draws 2.49 uA, and the
-sequencer 2.31 pJ a search, most of it the clock of its 11 flops over the three cycles
+sequencer 2.36 pJ a search, most of it the clock of its 11 flops over the three cycles
 of a search (doc/failures.rst). Both are over their budgets, and the macro's rows hold
-with 1.36 uA and 0.14 pJ to spare in the CI run.
+in the CI run (standby_current with 1.28 uA and search_energy with 0.19 pJ to spare).
 
 ### Routed sequencer
 
 `make flow` runs the kit's OpenROAD flow on rtl/ (flow/run.sh, with ORFS at `$FLOW_HOME`
 and the ihp-sg13g2 platform) into build/flow. It times the slow and fast Liberty corners
 with a 5% derate, against the constraints in flow/tobra_tag_ctrl.sdc. The routed netlist
-is what the array, energy and standby benches simulate as kit transistors, and what the
-static timing behind the search bench's launch delays reads. `make synth` converts it and
+is what the array, energy and standby benches simulate as kit transistors, the search
+bench's timing path is cut from it with its routed wire capacitance
+(tools/timing_slice.py), and the static timing behind the launch delays of the search
+bench's co-simulated controls reads it. `make synth` converts it and
 fails the build above 48 storage elements or 16 flops (tools/sequencer_netlist.py). Yosys
 still maps rtl/ on its own (synth/synth.tcl), which gives the subcircuit its port order
 and a first cell count.
@@ -201,8 +216,9 @@ logic reading the buffered net. At commit d140d70 the flow bench gives 0.534 ns 
 setup slack at the slow corner, set by the MATCH gate's half-cycle check, with sl_en at
 0.541 ns and 0.103 ns of hold slack. The plan's 0.8 ns would need sl_en at the port 0.2
 ns after the edge, sooner than any kit flop's output even unloaded (synth/least_launch.tcl),
-so that row stands unmet with three attempts (design failures, "Setup margin of the
-routed sequencer").
+so that row stands unmet with three attempts, whose records are in doc/attempts/ and
+are listed as the row's out_of_reach (design failures, "Setup margin of the routed
+sequencer").
 
 The routed list, from build/synth/cells.md:
 
@@ -222,44 +238,54 @@ Yosys mapping. The flow adds no buffer, but its ABC script maps the next-state l
 ### Model
 
 model/tobra_tag_core.sv is a timed real-number model of the core, and
-model/tobra_tag_model.sv wraps it with the sequencer RTL and the launch delays of the
-routed sequencer into a model of the macro. The core model discharges a matchline
-through its mismatched stacks against the keeper, integrating C_ML(V) / (n I_stack(V) -
-I_keeper(V)) from VDD to the sense trip, and adds the searchline, stack turn-on and
-sense delays; it writes a word t_write after the wordline rises. It drives X below
+model/tobra_tag_model.sv wraps it with the sequencer RTL into a model of the macro. The
+core model discharges a matchline through its mismatched stacks against the keeper,
+integrating C_ML(V) / (n I_stack(V) - I_keeper(V)) from VDD to the sense trip, adds the
+charge that the matching cells' stack nodes give back just above the trip, and adds the
+searchline, stack turn-on, searchline kick and sense delays; it writes a word t_write
+after the wordline rises. The macro model takes each sequencer delay of the search path
+(CLK to sl_en, CLK to VALID, the MATCH gate's opening and closing, MISS and gate to
+MATCH, and the latches' setup) from a block run of the routed timing path at the same
+corner, never from the Liberty, and its parameter file says so. It drives X below
 0.9 V, above 1.32 V, while RANGE and VDD disagree, for unwritten entries, and on a
-strobe that comes before the evaluation and the capture setup are done. The parameters
-are one set a corner and supply, and a file of several sets is interpolated in VDD.
+strobe that closes while an edge is still on its way or within the latches' setup of a
+MISS edge. The parameters are one set a corner and supply, and a file of several sets
+is interpolated in VDD.
 
-The model bench (benches/model.sh) makes the set at the corner under test from block
-runs through the project's netlists (port loads of the extracted cell, searchline and
-wordline drivers, compare stacks, matchline charge, keeper and sense on a slow ramp,
-precharge and a write, then the sense on the predicted discharge), runs the model
-through the search bench's master and test sequence in Icarus, runs the critical-path
-transistor search in a folder of its own, and prints error_pct (the worse of the
-t_search and t_evaluate errors) and vector_mismatches (every MATCH bit of every
-search).
+The search bench is the one critical-path bench. At each corner and supply it runs the
+critical-path search as transistors in the background and, beside it, the block runs
+that make the model's parameter set (port loads of the extracted cell, the searchline
+and wordline drivers, one compare stack, the matchline charge, keeper and sense on a
+slow ramp, precharge and a write; two real one-bit misses after 10 and 100 ns of
+precharge for the kick, the stack-node charge and the sense delay; the routed timing
+path alone, on a coarse and a fine grid of MISS offsets for the setup). It then runs the
+model on the same program in Icarus, and prints errors, t_search_ns, t_evaluate_ns,
+strobe_slack_ns, error_pct (the worse of the t_search and t_evaluate errors) and
+vector_mismatches (every MATCH bit of every search) from its one transistor run.
 
-From the CI run of commit bf1b58b:
+From the same CI run:
 
 | Corner | VDD | t_search model / transistors ns | t_evaluate model / transistors ns | error % | MATCH bits unlike |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.08 | 1.450 / 1.457 | 0.600 / 0.608 | 1.4 | 0 |
-| tt | 0.9 | 5.271 / 5.262 | 1.022 / 1.080 | 5.4 | 0 |
-| ss_cold | 1.08 | 1.393 / 1.646 | 0.782 / 0.802 | 15.4 | 0 |
-| ss_cold | 0.9 | 5.079 / 5.088 | 1.637 / 1.696 | 3.5 | 0 |
-| ff_hot | 1.08 | 1.502 / 1.491 | 0.486 / 0.489 | 0.8 | 0 |
-| ff_hot | 0.9 | 5.401 / 5.398 | 0.699 / 0.723 | 3.3 | 0 |
-| sf_cold | 1.08 | 1.462 / 1.472 | 0.599 / 0.635 | 5.7 | 0 |
-| sf_cold | 0.9 | 5.258 / 5.263 | 1.149 / 1.250 | 8.1 | 0 |
-| fs_hot | 1.08 | 1.438 / 1.443 | 0.596 / 0.614 | 2.9 | 0 |
-| fs_hot | 0.9 | 5.287 / 5.291 | 0.922 / 0.961 | 4.0 | 0 |
+| tt | 1.08 | 1.663 / 1.684 | 0.621 / 0.644 | 3.55 | 0 |
+| tt | 0.9 | 5.462 / 5.484 | 1.114 / 1.121 | 0.60 | 0 |
+| tt | 1.32 | 1.775 / 1.789 | 0.381 / 0.394 | 3.26 | 0 |
+| ss_cold | 1.08 | 1.591 / 1.625 | 0.818 / 0.832 | 2.08 | 0 |
+| ss_cold | 0.9 | 5.307 / 5.420 | 1.787 / 1.755 | 2.09 | 0 |
+| ss_cold | 1.32 | 1.751 / 1.775 | 0.445 / 0.461 | 3.47 | 0 |
+| sf_cold | 1.08 | 1.670 / 1.698 | 0.641 / 0.665 | 3.63 | 0 |
+| sf_cold | 0.9 | 5.435 / 5.479 | 1.284 / 1.284 | 0.80 | 0 |
+| sf_cold | 1.32 | 1.790 / 1.803 | 0.368 / 0.381 | 3.52 | 0 |
+| ff_hot | 1.08 | 1.723 / 1.743 | 0.494 / 0.508 | 2.81 | 0 |
+| ff_hot | 0.9 | 5.611 / 5.637 | 0.738 / 0.754 | 2.15 | 0 |
+| ff_hot | 1.32 | 1.798 / 1.805 | 0.342 / 0.357 | 4.32 | 0 |
+| fs_hot | 1.08 | 1.655 / 1.674 | 0.623 / 0.643 | 3.13 | 0 |
+| fs_hot | 0.9 | 5.489 / 5.510 | 0.993 / 1.003 | 0.98 | 0 |
+| fs_hot | 1.32 | 1.756 / 1.771 | 0.415 / 0.431 | 3.61 | 0 |
 
-At ss_cold, 1.08 V the model's t_evaluate is within 2.5%, but its MATCH comes one
-250 ps grid step earlier than the transistor run's: there the transistor run hands the
-miss edge to Icarus at SPICE's next time point, and the rounded launch of MATCH then
-falls on the next grid point. The model runs faster than the transistors by 2 to 8% in
-t_evaluate at every corner, most in the low range.
+The stack-node charge was the missing term of the earlier model, which ran 2 to 8%
+fast in t_evaluate (doc/failures.rst, "Model evaluation fast near the sense trip"; the test
+tests/cases/evaluate_sf_cold_0v9.txt holds it at sf_cold, 0.9 V).
 
 ### Logic bench and reset test
 
@@ -278,7 +304,7 @@ in every cycle of a reset, so at least one CLK edge during reset is needed.
 | Fault | Slip | Caught by |
 | --- | --- | --- |
 | searchline_stage_input | SLB output stage gated from the data inverse, not the enable gate | standby_current |
-| keeper_width_length | matchline keeper drawn 1.50/0.15 um instead of 0.15/1.50 um; the model bench reads the keeper from it | energy_function |
+| keeper_width_length | matchline keeper drawn 1.50/0.15 um instead of 0.15/1.50 um; the search bench's block runs read the keeper from it, so the model's figures move too (16 model errors at tt, 1.08 V, recorded in the patch) | energy_function |
 | range_every_edge | RANGE loaded at every edge instead of at the take | logic_bench |
 | nwell_tie_implant (cam_cell) | NWell tie drawn with the wrong implant | LVS of the drawn cell |
 | write_pulldown_length | BLB pull-down of the write driver drawn 1.30 um long instead of 0.13 um | not caught: the weak-cell write still flips (listed in signoff/pending) |
@@ -288,7 +314,10 @@ in every cycle of a reset, so at least one CLK edge during reset is needed.
 `make crossings` runs each block's shortest bench at the crossings of the corners, the
 cap_cmim against the opposite transistor corner, and the whole macro with the transistor
 sequencer at ss_cold and sf_cold at 0.9 V and in the fast range at 1.08 V, and in the low
-range at 1.08 V. Outside CI; every result, the two cases that failed first and their
+range at 1.08 V, and the whole macro at every corner at 0.99 V in the low range and
+27 C (0 errors and no stray pulse at each, on commit 0f02f4f, with the shunt that the
+configurations now set on every node; doc/failures.rst, "Whole macro stopped at 0.99 V
+without a shunt"). Outside CI; every result, the cases that failed first and their
 fixes are in doc/crossings.rst.
 
 ### Slowest one-bit miss
@@ -298,38 +327,40 @@ netlist without the sequencer (`signoff sim records/tobra_tag_records.toml worst
 --corner ss_cold --at vdd=1.08 --out build/worst/ss_1v08 -j 1`, and at sf_cold and
 0.9 V). At all four points the slowest is entry 15 storing 0x0001 searched for 0x0000,
 with entries 14, 1 and 0 storing 0xFFFF, after a full match and with ML15 not discharged
-before: t_evaluate 0.837 ns at ss_cold, 1.08 V and 1.782 ns at 0.9 V. The matchline's
-history moves the figure by 4 to 6%, and the word and key by 2%. The analysis, the cases
-and every figure are in doc/worst_miss.rst.
+before: t_evaluate 0.837 ns at ss_cold, 1.08 V and 1.782 ns at 0.9 V (runs on the
+tree of commit 4fb4013). The matchline's history moves the figure by 4 to 6%, and the
+word and key by 2%. The test sequence ends with that search (write 0x0001 into entry 15,
+search 0x0001, then 0x0000), so the search bench times it at every point and the array
+bench runs it at tt. The analysis, the cases and every figure are in doc/worst_miss.rst.
 
 ## CPU
 
-Measured on clean clones with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores),
-exit 0 each time. At commit 80f1898, alone on the machine: 267 CPU-minutes (15,917 s
-user and 97 s system) and 47.5 minutes of wall time. At commit bf1b58b, with two
-whole-macro crossing runs beside it for its first 45 minutes: 288 CPU-minutes and 60
-minutes. Before the model bench and the flow, at commit 95edc51 alone on the machine:
-189 CPU-minutes and 42.5 minutes. The plan's aim is 150 CPU-minutes and its ceiling 200,
-so both are missed (signoff/pending). The elapsed time that ngspice reported for its own
-runs in the bf1b58b run, with the machine loaded to about 10 processes on 8 cores:
+Measured on a clean clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores) at
+commit be75023, alone on the machine: 280 CPU-minutes (16,689 s user and 118 s system)
+and 42.4 minutes of wall time, exit 0. Earlier clean-clone runs, each exit 0: commit 80f1898 alone on the machine,
+267 CPU-minutes and 47.5 minutes; commit bf1b58b beside two crossing runs, 288 and 60;
+commit 95edc51 (before the model bench and the flow) alone, 189 and 42.5. Up to commit
+05fbfbf every ngspice run that a bench script started itself (the array parts and the
+search runs) ran two threads, which ngspice starts for its device models unless the deck
+sets num_threads (doc/failures.rst, "ngspice ran two threads a run"); every deck now
+sets one. The plan's aim is 150 CPU-minutes and its ceiling 200, and the specification
+aims at 30 minutes, so both stand in signoff/pending.
 
-| Bench | Netlist | ngspice minutes | Runs in CI |
+| Bench | Netlist | In this run | Runs in CI |
 | --- | --- | --- | --- |
-| array | whole macro, core 3,408 transistors with the extracted cells, routed sequencer | 106.3 | 2 |
-| search | critical path, RTL sequencer | 95.8 | 15 |
-| model | block decks, sense deck, port probe and critical-path search at each point | 71.7 | 10 |
+| array | whole macro, core 3,408 transistors with the extracted cells, routed sequencer, five parts | 2,378 s and 2,359 s of CPU, the sum of its five parts' CPU at 0.9 and 1.2 V | 2 |
+| search | critical path with the timing path as transistors, beside its block runs and the model | ngspice elapsed time 487 to 1,295 s for the transistor run and 114 to 336 s for the block runs, under the load of CI | 15 |
 
-The model bench runs its own critical-path transistor search, since benches share no
-result, and that search is most of its time. The per-bench table of the 95edc51 run, from
-/proc samples: array 40.2 CPU-minutes a run, search 5.0, margins 0.07 over 420 runs,
-energy 3.1, standby 2.5, the planted standby fault 2.2, drawn-core checks 1.5,
-weak_write and retention 0.3 in all, build and unit tests 1.2.
+ngspice on this build reports elapsed time, not CPU, so the search bench's CPU in the run
+is not known exactly. Alone, with three other runs on the 8 cores, its transistor run at
+ff_hot, 0.9 V took 651 s of CPU (the longest program, 388 ns), and its block runs take
+about 2 to 3 minutes more.
 
-The search bench misses its aim of 3 CPU-minutes a run: after the cut to the four full
-entries, trtol restored and the stop at done, it takes 5 minutes; where its time goes
-was not profiled. Levers not tried here are a shorter program on the full array, fewer
-time steps between the clock edges, and a model bench whose transistor search runs only
-the searches of 0x0F0F.
+The search bench misses its aim of 3 CPU-minutes a run: its transistor search steps
+through every clock edge of the timing path in transistors, and the 0.9 V program is
+388 ns long. Levers not tried here are a shorter program (the critical path needs the
+16 one-bit misses, the full matches and the slowest miss, but not the two checkerboard
+passes), and running the 1.32 V points only outside CI.
 
 The array bench runs its program in five parts side by side (benches/array.sh, one
 ngspice process each). Each part resets the macro, starts its cells by .ic from the
@@ -353,7 +384,8 @@ Both runs gave 0 errors and no stray pulse, with 34 wordline and 22 searchline w
 They shared four lanes and took 16.7 and 21.0 minutes of wall time, two rounds of
 parts each. With every part started at once a run takes about its longest part, 8
 minutes here. The parts add up to 36 and 35 CPU-minutes, against about 40 for the
-single deck in the CI runs above. ngspice's rusage on this build prints elapsed seconds ("Total elapsed time",
+single deck in earlier CI runs. These runs predate the slowest one-bit miss at the end
+of the program, which part 5 now also runs, and ran ngspice with two threads. ngspice's rusage on this build prints elapsed seconds ("Total elapsed time",
 "Total analysis time"; two runs pinned to one core each printed 25.5 s against 12.7 s
 of CPU), so the bench takes each part's CPU from its shell and prints it as
 partN_cpu_s. signoff counts a command bench as one job, so one run of the array bench
@@ -379,7 +411,7 @@ The project needs `signoff`, the sign-off command installed on the machine
 `make test` prints. The build also uses ngspice 45 with the XSPICE d_cosim code model
 (`ivlng.so`), Icarus Verilog 13, Yosys with read_slang, OpenSTA (`sta`), the OpenROAD
 flow scripts at `$FLOW_HOME` with OpenROAD and KLayout, Magic, the
-klayout Python module, Python 3 with NumPy, GNU make and the IHP SG13G2 kit under
+klayout Python module, Python 3 with NumPy and Matplotlib (the datasheet's plots), GNU make and the IHP SG13G2 kit under
 `$PDK_ROOT`.
 
 ## Layout of the repository
@@ -392,9 +424,10 @@ klayout Python module, Python 3 with NumPy, GNU make and the IHP SG13G2 kit unde
 | flow/ | the OpenROAD flow's configuration, constraints and hooks, and the static timing of the flow bench |
 | synth/ | the Yosys mapping script, the kit cells behind the clock gate, buffers, sl_en flop and reset latches, the static-timing scripts (launch delays, least sl_en arrival) and the port-load probe |
 | layout/ | Magic Tcl of the bitcell and the 16 x 16 array |
-| benches/ | ngspice decks and bench scripts, the co-simulation masters, the model and logic benches, and the bench includes typed out by `tools/make_netlists.py` |
-| measure/ | noise-margin, search-time and pulse extraction, the model bench's block parameters and comparison, and the cell-device lookup |
-| tools/ | netlist generators, the sequencer netlist and launch-delay steps, the flow report, the model parameter sets, the layout-rule script, the layout renderer, the datasheet typesetter and the sweep drivers |
+| benches/ | ngspice decks and bench scripts (the search bench with the model's block runs and the model run), the co-simulation masters, the logic bench, and the bench includes typed out by `tools/make_netlists.py` |
+| measure/ | noise-margin, search-time and pulse extraction, the search bench's model parameters and comparison, the slowest-miss measurement, and the cell-device lookup |
+| tools/ | netlist generators, the sequencer netlist, the timing-path slice and launch-delay steps, the flow report, the model parameter sets, the layout-rule script, the layout renderer, the datasheet typesetter and the sweep drivers |
 | tests/ | unit tests, their cases, and the planted faults |
 | signoff/ | the locked limits, the project and layout configurations and the pending list |
-| doc/ | design review, design failures, boost sweep, crossing runs, datasheet and layout pictures |
+| records/ | the record configuration of the benches outside CI (blocks, worst_miss) |
+| doc/ | design review, design failures, the attempts' records of the row out of reach, boost sweep, crossing runs, slowest one-bit miss, datasheet and layout pictures |
