@@ -499,11 +499,6 @@ def parameters_command(options):
     return values
 
 
-def write_fine_offsets(path, start, step):
-    with open(path, "w") as handle:
-        handle.write(f".param setup_start={start / NANOSECOND:.6g}n setup_step={step / NANOSECOND:.6g}n\n")
-
-
 def capture_command(options):
     gate_fall, last, first, start, stop = capture_boundary(f"{options.folder}/timing.txt", options.vdd,
                                                            options.start * NANOSECOND, options.step * NANOSECOND)
@@ -512,12 +507,13 @@ def capture_command(options):
     # The fine offsets run from one coarse step before the last captured to
     # one after the first missed. Each entry's MISS net has its own load, so
     # one offset reaches the latches up to about 10 ps sooner or later from
-    # entry to entry: at ss_cold, 0.9 V a grid from the last captured to the first
-    # missed alone captured all 16 (note "Setup grid of the timing path").
+    # entry to entry: at ss_cold, 0.9 V a grid from the last captured to the
+    # first missed alone captured all 16 (note "Setup grid of the timing path").
     coarse = options.step * NANOSECOND
-    first_offset = start - coarse
     step = (stop - start + 2 * coarse) / (ENTRIES_TIMING - 1)
-    write_fine_offsets(options.fine, first_offset, step)
+    with open(options.fine, "w") as handle:
+        handle.write(f".param setup_start={(start - coarse) / NANOSECOND:.6g}n "
+                     f"setup_step={step / NANOSECOND:.6g}n\n")
     return gate_fall, last, first, start, stop
 
 
